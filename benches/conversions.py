@@ -1,0 +1,281 @@
+#!/usr/bin/env python3
+# ============================================================================
+# conversions.py   decode whole-converter waveforms into conversions
+# ============================================================================
+"""Reads the table that a whole-converter deck writes with wrdata and prints
+the figures of one bench as "name = value" lines."""
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+
+COUNT_S = 50e-9
+DECISION_DELAY_S = 1.5e-9
+CODE_SAMPLE_DELAY_S = 10e-9
+NOMINAL_LSB_V = 2.5e-6 * 3.125e-9 / 16e-12
+DIGITAL = ["v(start)", "v(valid)", "v(int_rst)", "v(in_sel)", "v(cmp_en)",
+           "v(en0)", "v(en1)", "v(en2)", "v(en3)", "v(ovr)", "v(zerr)"]
+CODE_BITS = [f"v(code{bit})" for bit in range(10)]
+ANALOG = ["v(xcore.out)", "v(xcore.vtf)", "i(viins)"]
+
+
+class DecodeError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Table reading
+# ---------------------------------------------------------------------------
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise DecodeError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise DecodeError(f"{path}: fewer than two rows of data")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise DecodeError(f"{path}:{number}: {len(words)} values for {len(names)} names")
+        try:
+            values = [float(word) for word in words]
+        except ValueError as error:
+            raise DecodeError(f"{path}:{number}: {error}") from None
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    if "time" not in columns:
+        raise DecodeError(f"{path}: no time column")
+    missing = [name for name in DIGITAL + CODE_BITS + ANALOG if name not in columns]
+    if missing:
+        raise DecodeError(f"{path}: missing {', '.join(missing)}")
+    return columns
+
+
+# ---------------------------------------------------------------------------
+# Waveform helpers
+# ---------------------------------------------------------------------------
+def crossings(time, values, level, rising):
+    """Times at which values cross level, rising or falling, interpolated."""
+    found = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1], values[index]
+        if rising and before < level <= after or not rising and before > level >= after:
+            share = (level - before) / (after - before)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def sample(time, values, at):
+    """Linear interpolation of values at one instant inside the record."""
+    if not time[0] <= at <= time[-1]:
+        raise DecodeError(f"sample at {at:.4g} s lies outside the record")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    if time[high] == time[low]:
+        return values[low]
+    share = (at - time[low]) / (time[high] - time[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def high_time(time, values, level, start, stop):
+    """Time that values spend above level between start and stop."""
+    total = 0.0
+    for index in range(1, len(time)):
+        left, right = max(time[index - 1], start), min(time[index], stop)
+        if right > left and (values[index - 1] + values[index]) / 2 > level:
+            total += right - left
+    return total
+
+
+def last_before(edges, limit, after=-math.inf):
+    chosen = [edge for edge in edges if after < edge < limit]
+    if not chosen:
+        raise DecodeError(f"no edge between {after:.4g} s and {limit:.4g} s")
+    return chosen[-1]
+
+
+def first_after(edges, limit):
+    chosen = [edge for edge in edges if edge > limit]
+    if not chosen:
+        raise DecodeError(f"no edge after {limit:.4g} s")
+    return chosen[0]
+
+
+# ---------------------------------------------------------------------------
+# Conversion decoding
+# ---------------------------------------------------------------------------
+@dataclass
+class Conversion:
+    valid_s: float
+    code: int
+    ovr: int
+    zerr: int
+    zero_counts: int
+    coarse_counts: int
+    fine_counts: int
+    release_s: float
+    integrate_from_s: float
+    integrate_to_s: float
+    lsb_v: float
+    zero_level_v: float
+    end_level_v: float
+    zero_threshold_v: float
+
+    @property
+    def charge_lsb(self):
+        """Charge of the integrate window in fine pulses, residues included."""
+        return self.code + (self.zero_level_v - self.end_level_v) / self.lsb_v
+
+    @property
+    def offset_lsb(self):
+        """Reading against an ideal rounding quantiser at zero input.
+
+        The ZERO landing above the threshold takes part, so that a ZERO which
+        starts above V_TF shows as a large offset."""
+        landing = (self.zero_level_v - self.zero_threshold_v) / self.lsb_v
+        return self.charge_lsb + landing - 0.5
+
+
+def decode(columns, vdd):
+    time = columns["time"]
+    level = vdd / 2
+    edges = {name: (crossings(time, columns[name], level, True), crossings(time, columns[name], level, False))
+             for name in DIGITAL}
+    units = ["v(en0)", "v(en1)", "v(en2)", "v(en3)"]
+    all_units = [min(columns[name][index] for name in units) for index in range(len(time))]
+    out, threshold = columns["v(xcore.out)"], columns["v(xcore.vtf)"]
+    decisions = edges["v(cmp_en)"][0]
+
+    found = []
+    for valid in edges["v(valid)"][0]:
+        integrate_from = last_before(edges["v(in_sel)"][0], valid)
+        integrate_to = first_after(edges["v(in_sel)"][1], integrate_from)
+        if integrate_to > valid:
+            raise DecodeError(f"integrate window from {integrate_from:.4g} s still open at VALID")
+        release = last_before(edges["v(int_rst)"][1], integrate_from)
+
+        zero_pulses = sum(sum(release < edge < integrate_from for edge in edges[name][0]) for name in units)
+        unit_edges = sum(sum(integrate_to < edge < valid for edge in edges[name][0]) for name in units)
+        coarse_runs = sum(integrate_to < edge < valid for edge in crossings(time, all_units, level, True))
+        coarse = round(high_time(time, all_units, level, integrate_to, valid) / COUNT_S)
+
+        first_decision = first_after(decisions, release) + DECISION_DELAY_S
+        zero_decision = last_before(decisions, integrate_from, release) + DECISION_DELAY_S
+        end_decision = last_before(decisions, valid, integrate_to) + DECISION_DELAY_S
+        first_level = sample(time, out, first_decision)
+        zero_level = sample(time, out, zero_decision)
+        lsb = (zero_level - first_level) / zero_pulses if zero_pulses else NOMINAL_LSB_V
+        if lsb <= 0:
+            raise DecodeError(f"ZERO moved the output by {zero_level - first_level:.4g} V in {zero_pulses} pulses")
+
+        at = valid + CODE_SAMPLE_DELAY_S
+        bits = [sample(time, columns[name], at) > level for name in CODE_BITS]
+        found.append(Conversion(
+            valid_s=valid,
+            code=sum(bit << index for index, bit in enumerate(bits)),
+            ovr=int(sample(time, columns["v(ovr)"], at) > level),
+            zerr=int(sample(time, columns["v(zerr)"], at) > level),
+            zero_counts=zero_pulses,
+            coarse_counts=coarse,
+            fine_counts=unit_edges - 4 * coarse_runs,
+            release_s=release,
+            integrate_from_s=integrate_from,
+            integrate_to_s=integrate_to,
+            lsb_v=lsb,
+            zero_level_v=zero_level,
+            end_level_v=sample(time, out, end_decision),
+            zero_threshold_v=sample(time, threshold, zero_decision),
+        ))
+    return found
+
+
+def input_during(columns, conversion):
+    """Lowest and highest input current over the integrate window, in A."""
+    time, current = columns["time"], columns["i(viins)"]
+    window = [abs(value) for moment, value in zip(time, current)
+              if conversion.integrate_from_s <= moment <= conversion.integrate_to_s]
+    if not window:
+        raise DecodeError("no samples inside the integrate window")
+    return min(window), max(window)
+
+
+# ---------------------------------------------------------------------------
+# Bench figures
+# ---------------------------------------------------------------------------
+def report_conversion(prefix, conversion):
+    lines = [
+        (f"{prefix}code", conversion.code),
+        (f"{prefix}zero_counts", conversion.zero_counts),
+        (f"{prefix}coarse_counts", conversion.coarse_counts),
+        (f"{prefix}fine_counts", conversion.fine_counts),
+        (f"{prefix}coarse_landing_lsb", conversion.fine_counts),
+        (f"{prefix}charge_lsb", round(conversion.charge_lsb, 3)),
+        (f"{prefix}lsb_mv", round(conversion.lsb_v * 1e3, 4)),
+        (f"{prefix}ovr", conversion.ovr),
+        (f"{prefix}zerr", conversion.zerr),
+    ]
+    return [f"{name} = {value}" for name, value in lines]
+
+
+def figures(bench, columns, vdd):
+    conversions = decode(columns, vdd)
+    if not conversions:
+        raise DecodeError("no conversion reached VALID")
+    lines = []
+    if bench == "fullscale":
+        first = conversions[0]
+        start = last_before(crossings(columns["time"], columns["v(start)"], vdd / 2, True), first.release_s)
+        lines.append(f"conversion_us = {(first.valid_s - start) * 1e6:.4f}")
+        lines += report_conversion("", first)
+    elif bench == "linearity":
+        if len(conversions) < 3:
+            raise DecodeError(f"{len(conversions)} conversions reached VALID, 3 were run")
+        low, middle, high = conversions[:3]
+        for name, conversion in zip(("0p3", "2p5", "4p7"), (low, middle, high)):
+            smallest, largest = input_during(columns, conversion)
+            if largest - smallest > 0.01 * largest:
+                raise DecodeError(f"input moved from {smallest:.4g} A to {largest:.4g} A while integrating")
+            lines += report_conversion(f"i{name}_", conversion)
+        lines.append(f"midscale_error_lsb = {middle.code - (low.code + high.code) / 2:.3f}")
+        lines.append(f"midscale_charge_error_lsb = "
+                     f"{middle.charge_lsb - (low.charge_lsb + high.charge_lsb) / 2:.3f}")
+        lines.append(f"zero_counts_min = {min(c.zero_counts for c in conversions[:3])}")
+    elif bench == "offset":
+        first = conversions[0]
+        lines.append(f"offset_lsb = {first.offset_lsb:.3f}")
+        lines += report_conversion("", first)
+    else:
+        raise DecodeError(f"unknown bench {bench}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["fullscale", "linearity", "offset"])
+    parser.add_argument("--table", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "conversions.txt"))
+    parser.add_argument("--vdd", type=float, default=None)
+    options = parser.parse_args(argv)
+    vdd = options.vdd if options.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        print("conversions.py: no supply voltage (give --vdd or SIGNOFF_VDD)", file=sys.stderr)
+        return 2
+    try:
+        for line in figures(options.bench, read_table(options.table), vdd):
+            print(line)
+    except DecodeError as error:
+        print(f"conversions.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

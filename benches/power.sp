@@ -1,0 +1,16 @@
+* power: supply power of a full-scale conversion
+
+.param tstart=500n
+.include include/converter.inc
+IIN   vnom iins 5u
+
+.control
+save v(valid) i(vsup) v(vdd)
+tran 0.25n 9u
+meas tran tvalid when v(valid)=0.6 rise=1
+let supply_power = -v(vdd)*i(vsup)
+meas tran analog_w avg supply_power from=0.6u to=$&tvalid
+let analog_uw = analog_w*1e6
+print analog_uw
+.endc
+.end

@@ -1,0 +1,132 @@
+=========================================
+cdsadc design notes
+=========================================
+
+1. Design failures
+==================
+
+Each failure met while the first circuit was built is kept here with its
+cause and its fix. Figures come from schematic runs at the typical corner
+unless a corner is named.
+
+1.1 Sequencer
+-------------
+
+The failures of the sequencer and its d_cosim wrapper are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - EN rose 1.16 ns after the falling edge of CLK under ngspice.
+     - d_cosim delays its outputs by 1 ns unless told otherwise.
+     - ``delay=100p`` on the d_cosim model, 100 ps bridges.
+   * - The synthesised sequencer drew 160 uW.
+     - Yosys mapped each falling-edge flop with its own clock inverter and
+       copied the clock-gate logic per flop.
+     - One shared inverted clock, AND-type latch clock gates, ``opt_merge``
+       after mapping, and the EN and CMP_EN flops clocked in slots 6, 7 and
+       0 only. It now draws 127 uW, still above its 100 uW budget.
+   * - Icarus reported unknown outputs that were known.
+     - In Icarus 13 ``$isunknown`` on a concatenation returns 1.
+     - The test uses ``(^{...}) === 1'bx``.
+   * - Flops were never reset in the Icarus testbench.
+     - A reset variable initialised in its declaration gives no edge at
+       time 0.
+     - RST_N is driven from an initial block.
+
+1.2 Amplifier and dump buffer
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first-stage mirror starved the input pair, with 40 mV of
+       apparent offset.
+     - V_CMR is only 0.65 VDD, so a 6/4 um PMOS diode at 0.63 V pulled the
+       drain of the input device below its tail.
+     - A 24/2 um mirror in weak inversion, VSG about 0.45 V.
+   * - The class-AB PMOS bias stack ran out of headroom at ss_cold and the
+       floating PMOS turned off.
+     - Two stacked PMOS diodes with body effect left 95 mV for their sink.
+     - MPS2 and MFP sit in their own wells, and the stack is fed by a sink
+       biased from a wide NMOS diode (VDSsat about 0.1 V).
+   * - Amplifier offset sigma was 1.28 mV.
+     - 1/2 um bias devices of the floating pair mismatch by 2.8 %, about
+       70 nA that the input pair must absorb.
+     - Larger bias devices (NMOS 3 x 1/8 um, PMOS 8/4 um), 0.72 mV.
+
+1.3 Unit array and comparator
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At ff_hot the summing-node switch went into triode.
+     - With steering gates driven to VDD the switch node sits at VDD minus
+       VGS, above V_CMR.
+     - The drivers run from a replica rail ``vhigh`` that holds the switch
+       node one VGS above VSS.
+   * - The switch node dipped from 0.40 to 0.275 V at each pulse.
+     - Both switches were briefly off because the SUM gate came one gate
+       later.
+     - Strong pull-up and weak 0.15/1 um pull-down drivers, so one switch
+       always conducts. The worst dip is 0.36 V.
+   * - The switch node stepped 18 mV between SUM and DUMP.
+     - Drain-induced barrier lowering of minimum-length switches.
+     - L = 0.3 um, 13 mV.
+   * - The ratio bench read 0.054 LSB where a converged run reads 0.030 LSB.
+     - The default truncation tolerance of ngspice.
+     - ``trtol=1`` in the ratio deck.
+   * - The comparator of the first cut had a systematic offset of +7 mV.
+     - Kickback of the 12/1.5 um input pair through the resistance of the
+       reference multiplexer.
+     - Reworked comparator; see its figures in the README.
+
+1.4 References
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - V_TF read 28.6 LSB above V_CMR where 22 were designed.
+     - Charge of the 4 um PMOS switches of the switched-capacitor resistor,
+       comparable with the 3.9 fC that 0.625 uA moves in one period.
+     - 2 um switches, and the V_TF capacitor 1.3 times the formula. The
+       spacings read 24.8 and 54 LSB at tt.
+   * - After power-up V_CMR sagged and recovered over more than 1 us.
+     - The hold and filter capacitors of V_TF and V_TC were returned to VSS,
+       so charging them drew about 8 pC from the divider.
+     - They are returned to V_CMR, so that power-up charges only the 10 to
+       30 mV offsets.
+
+1.5 Simulation
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The whole converter took 278 CPU seconds for its first microsecond.
+     - ``reltol=1e-4`` with Gear integration gave 37,000 accepted and 12,000
+       rejected time points per microsecond on 264 PSP devices.
+     - ``reltol=1e-3``. Trapezoidal integration stops with "timestep too
+       small" at 1.442 us, so Gear is kept.

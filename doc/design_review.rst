@@ -1,0 +1,127 @@
+=========================================
+cdsadc design review findings
+=========================================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had no part in it.
+Each finding below was worked through a failing case and folded into the
+architecture. The table gives the case, its severity, the fix and the test or
+run that covers it, with its status on the first transistor-level circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 22 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - high
+     - One common-mode buffer served as amplifier reference and as the dump
+       for IIN, moved 30 to 45 mV at 4.7 uA and pushed the reset level above
+       V_TF, so ZERO ended at once and the upper codes read low.
+     - The amplifier takes V_CMR from an unloaded, decoupled divider tap in
+       cdsadc_vref. A separate dump buffer (cdsadc_dumpbuf) takes IIN. ZERR
+       is raised when the first ZERO decision already reads above V_TF.
+     - linearity and fullscale print the ZERO count of every conversion
+       (zero_counts, at least 1); offset bench; sequencer test of ZERR.
+     - Covered by the benches. Figures in the README table.
+   * - R2
+     - high
+     - The comparator was clocked on the edge that ends a four-unit coarse
+       pulse, so the pulse dip and the integrator lag (about 54 LSB) let
+       COARSE stop above V_TF and FINE run 0 counts.
+     - The comparator fires about 1.5 ns after the falling edge of slot 6,
+       with no pulse current flowing. V_TC sits 76 LSB below V_TF and GAP is
+       2 counts.
+     - fullscale and linearity print coarse_landing_lsb (the FINE count
+       needed from where COARSE stopped), at least 4.
+     - Covered by the benches. The model's landing margin over a grid is not
+       built yet (pending).
+   * - R3
+     - high
+     - A threshold spacing set by VDD times C_int, or R times C_int, spread
+       from 0.81 to 1.21 of nominal and pushed FINE past its limit or COARSE
+       onto V_TF at corners that the locked three miss.
+     - V_TF and V_TC come from a quarter-unit current through switched
+       capacitors clocked by CLK, so the spacing follows C_int over C_sw.
+       ZERO is limited to 48 counts and FINE to 88.
+     - ZERO and FINE counts printed by the whole-circuit benches; the model's
+       grid of supply, capacitor and temperature.
+     - Thresholds built (cdsadc_vref). Model grid not built yet (pending).
+   * - R4
+     - high
+     - A free-running 160 MHz sequencer of about 45 flops costs 215 to
+       300 uW and leaves the 400 uW row with no margin.
+     - Only the slot counter and per-slot outputs run on CLK. The rest sits
+       behind a clock gate enabled once per count.
+     - power bench, logic_uw from OpenSTA on the synthesised netlist with the
+       activity of its own Icarus run.
+     - Covered by the power bench.
+   * - R5
+     - medium
+     - A one-count reset through 7 kohm leaves 7 mV on 17.6 pF, so dies with
+       more than 3 mV of offset start ZERO above V_TF and read low with no
+       flag. After an over-range conversion the residue is hundreds of LSB.
+     - RESET is 3 counts, 6 after OVR or ZERR. The reset gate is at most
+       2 kohm at ss_cold, and INT_RST stays high while idle or in reset.
+     - offset bench at 110 C over mismatch; sequencer test of the long reset;
+       fullscale starts from power-up.
+     - Covered. The switch is 1.75 kohm at ss_cold by hand calculation from a
+       DC run.
+   * - R6
+     - medium
+     - Between 5.71 and about 6 uA the code clips at 1023 with OVR low.
+     - OVR is also raised when 32 n_c + n_f exceeds 1023.
+     - Sequencer tests at and beyond full scale.
+     - Covered by tests/test_sequencer.py.
+   * - R7
+     - medium
+     - About twenty whole-circuit runs (145 us of simulated time) did not fit
+       a budget stated in CPU minutes on 2 cores.
+     - The budget is 25 CPU seconds per simulated microsecond, CI at most
+       30 minutes on 8 cores.
+     - CI wall time and the CPU rate of the longest run, in the README.
+     - Recorded in the README for each landing.
+   * - R8
+     - low
+     - d_cosim bridges default to 1 ns, and the EN path from the sequencer
+       to the per-unit latch had no constraint.
+     - Bridges use 100 ps edges. EN is launched on the falling edge of CLK,
+       so it settles while the per-unit latch is open.
+     - ratio bench; flow slack rows.
+     - Bridges and launch edge built. Flow not built yet (pending).
+
+2. Second review
+================
+
+A second reading of the plan raised the case below. It holds for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 22 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - high
+     - At the slow corner a routed EN that arrives 3.3 ns after its launch
+       edge misses the latch window of slot 0 and falls again before slot 1,
+       so no pulse is made while n_f counts one. The flow's slack covers
+       register-to-register paths only, and the whole-circuit benches run
+       the RTL with 100 ps bridges, so no row sees it.
+     - The flow's SDC must give CMP_OUT an arrival time and EN, CMP_EN,
+       IN_SEL and INT_RST output budgets taken from core simulations at each
+       corner (EN within the 3.125 ns low phase less the latch set-up), and
+       the slack rows must include these port paths.
+     - flow bench (setup and hold slack with port budgets).
+     - Not built yet. Listed in signoff/pending under flow_port_budgets.

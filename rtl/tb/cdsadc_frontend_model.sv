@@ -1,0 +1,60 @@
+// ============================================================================
+// cdsadc_frontend_model.sv   behavioural integrator, units and comparator
+// ============================================================================
+
+`timescale 1ns/1ps
+
+// The output is kept in fine LSB relative to V_TF, so V_TC sits at -76.
+// A unit pulse adds one LSB and the input takes 2 LSB a slot per I_U.
+module cdsadc_frontend_model #(
+  parameter real UNIT_NA      = 2500.0,
+  parameter real VTC_LSB      = -76.0,
+  parameter real FIRE_DELAY   = 1.5
+) (
+  input  logic       CLK,
+  input  logic [3:0] EN,
+  input  logic       IN_SEL,
+  input  logic       INT_RST,
+  input  logic       REF_SEL,
+  input  logic       CMP_EN,
+  input  real        IIN_NA,
+  input  real        RESET_LSB,
+  output logic       CMP_OUT,
+  output real        VOUT_LSB
+);
+
+  logic [3:0] gate;
+  logic       selected;
+  logic       shorted;
+
+  initial begin
+    VOUT_LSB = 0.0;
+    CMP_OUT  = 1'b0;
+  end
+
+  // Unit gates and switch states taken at the rising edge
+  always @(posedge CLK) begin
+    gate     = EN;
+    selected = IN_SEL;
+    shorted  = INT_RST;
+  end
+
+  // Charge of the period that ends at this falling edge
+  always @(negedge CLK) begin
+    if (shorted === 1'b1)
+      VOUT_LSB = RESET_LSB;
+    else begin
+      VOUT_LSB = VOUT_LSB + $countones(gate);
+      if (selected === 1'b1)
+        VOUT_LSB = VOUT_LSB - 2.0 * IIN_NA / UNIT_NA;
+    end
+  end
+
+  // Comparator fires after the falling edge with no pulse flowing
+  always @(negedge CLK) begin
+    #(FIRE_DELAY);
+    if (CMP_EN === 1'b1)
+      CMP_OUT = VOUT_LSB > (REF_SEL === 1'b1 ? 0.0 : VTC_LSB);
+  end
+
+endmodule

@@ -1,0 +1,254 @@
+# ============================================================================
+# test_conversions.py   decoding of whole-converter waveforms
+# ============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import conversions  # noqa: E402
+
+VDD = 1.2
+SLOT = 6.25e-9
+COUNT = 8 * SLOT
+STEP = 0.25e-9
+EDGE = 0.1e-9
+LSB = 0.5e-3
+
+
+# ---------------------------------------------------------------------------
+# Synthetic converter record
+# ---------------------------------------------------------------------------
+class Record:
+    """Digital intervals and output steps of a made-up run, written as wrdata does."""
+
+    def __init__(self, length):
+        self.length = length
+        self.high = {name: [] for name in conversions.DIGITAL + conversions.CODE_BITS}
+        self.steps = []
+        self.input_steps = []
+        self.out_start = 0.7
+        self.threshold = 0.711
+        self.last_end = 0.0
+
+    def pulse(self, name, start, stop):
+        self.high[name].append((start, stop))
+
+    def step(self, at, volts):
+        self.steps.append((at, volts))
+
+    def conversion(self, begin, zero, coarse, fine, code, start_high=True, drift_lsb=0.0):
+        """One conversion from begin, in counts: RESET 3, ZERO, INTEGRATE 28, COARSE, GAP 2, FINE, DONE."""
+        count = begin
+        self.pulse("v(int_rst)", self.last_end, (count + 2) * COUNT)
+        self.decide(count + 2)
+        count += 3
+        for index in range(zero):
+            self.unit(index % 4, count)
+            self.step((count + 0.05) * COUNT, LSB)
+            self.decide(count)
+            count += 1
+        self.pulse("v(in_sel)", count * COUNT, (count + 28) * COUNT)
+        self.step((count + 14) * COUNT, -(32 * coarse + fine) * LSB + drift_lsb * LSB)
+        self.decide(count + 27)
+        count += 28
+        if coarse:
+            for unit in range(4):
+                self.pulse(f"v(en{unit})", (count - 0.5 / 8) * COUNT, (count + coarse - 0.5 / 8) * COUNT)
+            for index in range(coarse):
+                self.step((count + 0.5) * COUNT, 32 * LSB)
+                self.decide(count)
+                count += 1
+        self.decide(count + 1)
+        count += 2
+        for index in range(fine):
+            self.unit(index % 4, count)
+            self.step((count + 0.05) * COUNT, LSB)
+            self.decide(count)
+            count += 1
+        self.pulse("v(valid)", count * COUNT, (count + 1) * COUNT)
+        for bit in range(10):
+            self.high[f"v(code{bit})"] = [span for span in self.high[f"v(code{bit})"] if span[0] < count * COUNT]
+            self.high[f"v(code{bit})"] = [(start, min(stop, count * COUNT)) for start, stop in self.high[f"v(code{bit})"]]
+            if code >> bit & 1:
+                self.pulse(f"v(code{bit})", count * COUNT, self.length)
+        self.last_end = (count + 1) * COUNT
+        return count + 1
+
+    def unit(self, unit, count):
+        self.pulse(f"v(en{unit})", (count - 0.5 / 8) * COUNT, (count + 0.5 / 8) * COUNT)
+
+    def decide(self, count):
+        self.pulse("v(cmp_en)", (count + 6.5 / 8) * COUNT, (count + 7.5 / 8) * COUNT)
+
+    def level(self, name, moment):
+        for start, stop in self.high[name]:
+            if start <= moment <= stop + EDGE:
+                return VDD * min(1.0, (moment - start) / EDGE, (stop + EDGE - moment) / EDGE)
+        return 0.0
+
+    def write(self, path, drop=None, garble=False):
+        names = (conversions.DIGITAL + conversions.CODE_BITS + conversions.ANALOG)
+        names = [name for name in names if name != drop]
+        rows = [" ".join(["time"] + names)]
+        moment = 0.0
+        while moment <= self.length:
+            out = self.out_start + sum(volts for at, volts in self.steps if at <= moment)
+            current = 0.0
+            for at, amps in self.input_steps:
+                if at <= moment:
+                    current = amps
+            values = []
+            for name in names:
+                if name == "v(xcore.out)":
+                    values.append(out)
+                elif name == "v(xcore.vtf)":
+                    values.append(self.threshold)
+                elif name == "i(viins)":
+                    values.append(-current)
+                else:
+                    values.append(self.level(name, moment))
+            rows.append(" ".join([f"{moment:.6e}"] + [f"{value:.6e}" for value in values]))
+            moment += STEP
+        if garble:
+            rows[len(rows) // 2] = rows[len(rows) // 2].replace("e", "x", 1)
+        Path(path).write_text("\n".join(rows) + "\n")
+
+
+def fullscale_record():
+    record = Record(140 * COUNT)
+    record.pulse("v(start)", 10 * COUNT, 140 * COUNT)
+    record.conversion(11, zero=20, coarse=3, fine=10, code=106)
+    return record
+
+
+# ---------------------------------------------------------------------------
+# Known answers
+# ---------------------------------------------------------------------------
+def test_fullscale_known_conversion(tmp_path):
+    path = tmp_path / "conversions.txt"
+    fullscale_record().write(path)
+    lines = dict(line.split(" = ") for line in conversions.figures("fullscale", conversions.read_table(path), VDD))
+    # VALID rises after 3 + 20 + 28 + 3 + 2 + 10 counts from count 11; START rose at count 10
+    assert float(lines["conversion_us"]) == pytest.approx(67 * COUNT * 1e6, abs=0.002)
+    assert int(lines["code"]) == 106
+    assert int(lines["zero_counts"]) == 20
+    assert int(lines["coarse_counts"]) == 3
+    assert int(lines["fine_counts"]) == 10
+    assert float(lines["lsb_mv"]) == pytest.approx(0.5, rel=0.01)
+
+
+def test_start_falling_edge_is_not_the_start(tmp_path):
+    record = fullscale_record()
+    record.high["v(start)"] = [(0, 5 * COUNT), (10 * COUNT, 140 * COUNT)]
+    path = tmp_path / "conversions.txt"
+    record.write(path)
+    lines = dict(line.split(" = ") for line in conversions.figures("fullscale", conversions.read_table(path), VDD))
+    assert float(lines["conversion_us"]) == pytest.approx(67 * COUNT * 1e6, abs=0.002)
+
+
+@pytest.mark.parametrize("drift_lsb, expected", [(0.3, -0.3), (-0.3, 0.3)])
+def test_charge_residue_sign(tmp_path, drift_lsb, expected):
+    record = Record(140 * COUNT)
+    record.pulse("v(start)", 10 * COUNT, 140 * COUNT)
+    record.conversion(11, zero=20, coarse=3, fine=10, code=106, drift_lsb=drift_lsb)
+    path = tmp_path / "conversions.txt"
+    record.write(path)
+    conversion = conversions.decode(conversions.read_table(path), VDD)[0]
+    assert conversion.charge_lsb - 106 == pytest.approx(expected, abs=0.02)
+
+
+def test_offset_counts_zero_landing(tmp_path):
+    # ZERO ends 0.2 LSB above the threshold after 20 pulses, no input
+    record = Record(80 * COUNT)
+    record.out_start = 0.711 - 20 * LSB + 0.2 * LSB
+    record.pulse("v(start)", 0, 80 * COUNT)
+    record.conversion(1, zero=20, coarse=0, fine=0, code=0)
+    path = tmp_path / "conversions.txt"
+    record.write(path)
+    lines = dict(line.split(" = ") for line in conversions.figures("offset", conversions.read_table(path), VDD))
+    assert float(lines["offset_lsb"]) == pytest.approx(0.2 - 0.5, abs=0.02)
+
+
+def test_offset_shows_zero_starting_above(tmp_path):
+    # the first decision already reads above V_TF: 30 LSB above, no ZERO pulse
+    record = Record(80 * COUNT)
+    record.out_start = 0.711 + 30 * LSB
+    record.pulse("v(start)", 0, 80 * COUNT)
+    record.conversion(1, zero=0, coarse=0, fine=0, code=0)
+    path = tmp_path / "conversions.txt"
+    record.write(path)
+    lines = dict(line.split(" = ") for line in conversions.figures("offset", conversions.read_table(path), VDD))
+    assert float(lines["offset_lsb"]) > 25
+
+
+def three_conversions(codes, zeros):
+    record = Record(400 * COUNT)
+    record.pulse("v(start)", 0, 400 * COUNT)
+    count = 1
+    for code, zero in zip(codes, zeros):
+        coarse, fine = divmod(code, 32)
+        count = record.conversion(count, zero=zero, coarse=coarse, fine=fine, code=code)
+    return record
+
+
+@pytest.mark.parametrize("zeros", [(12, 20, 25), (25, 20, 12)])
+def test_linearity_error_and_least_zero(tmp_path, zeros):
+    record = three_conversions((54, 450, 842), zeros)
+    path = tmp_path / "conversions.txt"
+    record.write(path)
+    lines = dict(line.split(" = ") for line in conversions.figures("linearity", conversions.read_table(path), VDD))
+    assert float(lines["midscale_error_lsb"]) == pytest.approx(2.0)
+    assert int(lines["zero_counts_min"]) == 12
+    assert int(lines["i2p5_code"]) == 450
+
+
+def test_linearity_refuses_input_moving_while_integrating(tmp_path):
+    record = three_conversions((54, 448, 842), (20, 20, 20))
+    record.input_steps = [(0, 0.3e-6), (40 * COUNT, 2.5e-6)]
+    path = tmp_path / "conversions.txt"
+    record.write(path)
+    with pytest.raises(conversions.DecodeError, match="while integrating"):
+        conversions.figures("linearity", conversions.read_table(path), VDD)
+
+
+# ---------------------------------------------------------------------------
+# Bad input
+# ---------------------------------------------------------------------------
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(conversions.DecodeError, match="no such file"):
+        conversions.read_table(tmp_path / "absent.txt")
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "conversions.txt"
+    fullscale_record().write(path, garble=True)
+    with pytest.raises(conversions.DecodeError):
+        conversions.read_table(path)
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "conversions.txt"
+    fullscale_record().write(path, drop="v(en2)")
+    with pytest.raises(conversions.DecodeError, match="missing"):
+        conversions.read_table(path)
+
+
+def test_no_conversion_fails(tmp_path):
+    record = Record(40 * COUNT)
+    path = tmp_path / "conversions.txt"
+    record.write(path)
+    with pytest.raises(conversions.DecodeError, match="no conversion"):
+        conversions.figures("fullscale", conversions.read_table(path), VDD)
+
+
+def test_command_line_exit_status(tmp_path):
+    command = [sys.executable, str(ROOT / "benches" / "conversions.py"), "fullscale",
+               "--table", str(tmp_path / "absent.txt"), "--vdd", "1.2"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
