@@ -1,15 +1,15 @@
 * power: supply power of a full-scale conversion
 
-.param tstart=500n
+.param tstart=2u
 .include include/converter.inc
 IIN   vnom iins 5u
 
 .control
 save v(valid) i(vsup) v(vdd)
-tran 0.25n 9u
+tran 0.25n 10u
 meas tran tvalid when v(valid)=0.6 rise=1
 let supply_power = -v(vdd)*i(vsup)
-meas tran analog_w avg supply_power from=0.6u to=$&tvalid
+meas tran analog_w avg supply_power from=2.1u to=$&tvalid
 let analog_uw = analog_w*1e6
 print analog_uw
 .endc

@@ -17,11 +17,10 @@ XMFINE    VTF     selb    ref     VDD sg13_lv_pmos w=0.3u  l=0.15u ng=1 as=0.102
 XMCOARSE  VTC     REF_SEL ref     VDD sg13_lv_pmos w=0.3u  l=0.15u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
 XMPASS    INP     VSS     input   VDD sg13_lv_pmos w=0.3u  l=0.15u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
 
-* The pair draws its channel charge from these caps when it fires. Without
-* them it comes from INP (1 kohm) and VTF (1 pF) unequally, a 5 mV offset.
-* Every REF_SEL change moves 0.3 pF by V_TF - V_TC, about 10 fC from the pin.
-XCREF     ref     VSS     cap_cmim w=14u l=14u
-XCIN      input   VSS     cap_cmim w=14u l=14u
+* No capacitor after the mux. A 0.3 pF one cut the kickback offset to 1.4 mV,
+* but switched between V_TC and V_TF it pulled V_TF 10 mV at the start of
+* FINE, and a zero-input conversion read 1 for 3.9 LSB of charge. The 5 mV
+* systematic offset left now is common to ZERO and FINE and cancels.
 
 * ----------------------------------------------------------------------------
 * Fire timing
@@ -51,9 +50,10 @@ XMFIREP   fire    fireb   VDD     VDD sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p
 * ----------------------------------------------------------------------------
 XMTAIL    tail    fire    VSS     VSS sg13_lv_nmos w=0.5u  l=0.26u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
-* 8u/2u: 16 um2 gives 1.38 mV sigma for the pair from the kit's 3.9 mV um
-XMINP     nodep   input   tail    VSS sg13_lv_nmos w=8u    l=2u    ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
-XMINN     noden   ref     tail    VSS sg13_lv_nmos w=8u    l=2u    ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+* 4u/1u: 36 fF of gate keeps the charge moved by a REF_SEL change at 1.4 fC;
+* 2.8 mV sigma (3.9 mV um), which shifts V_TC and V_TF alike and cancels
+XMINP     nodep   input   tail    VSS sg13_lv_nmos w=4u    l=1u    ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XMINN     noden   ref     tail    VSS sg13_lv_nmos w=4u    l=1u    ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 
 XMLN1     outn    outp    nodep   VSS sg13_lv_nmos w=2u    l=0.5u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 XMLN2     outp    outn    noden   VSS sg13_lv_nmos w=2u    l=0.5u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u

@@ -7,10 +7,11 @@
 * ---------------------------------------------------------------------------
 * V_CMR divider, 0.65 VDD
 * ---------------------------------------------------------------------------
-* 600 kohm for 2 uA; the split of the decoupling follows the resistor ratio,
-* so V_CMR tracks a supply step with no settling tail.
-XR1  VDD  VCMR VSS rppd w=0.5u l=408.7u b=0
-XR2  VCMR VSS  VSS rppd w=0.5u l=759u   b=0
+* 300 kohm for 4 uA; the split of the decoupling follows the resistor ratio,
+* so V_CMR tracks a supply step. The amplifier and dump-buffer input gates
+* still load it at power-up, and it settles within 1 mV in about 2 us.
+XR1  VDD  VCMR VSS rppd w=0.5u l=204.3u b=0
+XR2  VCMR VSS  VSS rppd w=0.5u l=379.5u b=0
 XC1  VDD  VCMR cap_cmim w=46.55u l=46.55u
 XC2  VCMR VSS  cap_cmim w=34.16u l=34.16u
 
@@ -82,7 +83,8 @@ XMP23 CTC  PH2B VCMR VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 XC5  XTF  VCMR cap_cmim w=18.26u l=18.26u
 XC6  XTC  VCMR cap_cmim w=18.26u l=18.26u
 * 4 pF at the outputs: the comparator's 0.3 pF input node, switched from one
-* threshold to the other, then moves V_TF by 2.7 mV at most, gone within GAP
+* threshold to the other, then moves V_TF by 2.7 mV at most, with a time
+* constant of about 110 ns
 XR3  XTF  VTF  VSS  rppd w=0.5u l=48.65u b=0
 XR4  XTC  VTC  VSS  rppd w=0.5u l=48.65u b=0
 XC7  VTF  VCMR cap_cmim w=51.64u l=51.64u
