@@ -136,13 +136,33 @@ class Conversion:
         return self.code + (self.zero_level_v - self.end_level_v) / self.lsb_v
 
     @property
+    def threshold_v(self):
+        """Comparator threshold bracketed by the decisions either side of it.
+
+        The last ZERO decision read 1 and, after at least one pulse, the one
+        before it read 0, and FINE ends the same way. Where neither brackets
+        it from below (ZERO started above and FINE ran no pulse), V_TF stands
+        in, capped by the levels that read 1."""
+        upper = min(self.zero_level_v, self.end_level_v)
+        lower = -math.inf
+        if self.zero_counts:
+            lower = max(lower, self.zero_level_v - self.lsb_v)
+        if self.fine_counts:
+            lower = max(lower, self.end_level_v - self.lsb_v)
+        if lower == -math.inf:
+            return min(upper, self.zero_threshold_v)
+        return (lower + upper) / 2
+
+    @property
     def offset_lsb(self):
         """Reading against an ideal rounding quantiser at zero input.
 
-        The ZERO landing above the threshold takes part, so that a ZERO which
-        starts above V_TF shows as a large offset."""
-        landing = (self.zero_level_v - self.zero_threshold_v) / self.lsb_v
-        return self.charge_lsb + landing - 0.5
+        ZERO leaves the output r above the comparator threshold, and the code
+        is the ceiling of the charge less r, so the offset is the charge plus
+        0.5 less r. A ZERO which starts far above the threshold shows as a
+        large negative offset."""
+        landing = (self.zero_level_v - self.threshold_v) / self.lsb_v
+        return self.charge_lsb + 0.5 - landing
 
 
 def decode(columns, vdd):

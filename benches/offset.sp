@@ -8,7 +8,7 @@ IIN   vnom iins 0
 save v(start) v(valid) v(int_rst) v(in_sel) v(cmp_en) v(en0) v(en1) v(en2) v(en3)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
 + v(code9) v(ovr) v(zerr) v(xcore.out) v(xcore.vtf) v(xcore.vtc) i(viins)
-tran 0.25n 6.5u
+tran 0.25n 7.5u
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -6,7 +6,7 @@ IIN   vnom iins 5u
 
 .control
 save v(valid) i(vsup) v(vdd)
-tran 0.25n 10u
+tran 0.25n 12.5u
 meas tran tvalid when v(valid)=0.6 rise=1
 let supply_power = -v(vdd)*i(vsup)
 meas tran analog_w avg supply_power from=2.1u to=$&tvalid

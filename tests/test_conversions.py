@@ -162,16 +162,30 @@ def test_charge_residue_sign(tmp_path, drift_lsb, expected):
     assert conversion.charge_lsb - 106 == pytest.approx(expected, abs=0.02)
 
 
-def test_offset_counts_zero_landing(tmp_path):
-    # ZERO ends 0.2 LSB above the threshold after 20 pulses, no input
+def test_offset_is_the_charge_when_zero_lands_normally(tmp_path):
+    # no input, 0.3 LSB of extra charge removed while integrating, one FINE pulse
     record = Record(80 * COUNT)
     record.out_start = 0.711 - 20 * LSB + 0.2 * LSB
     record.pulse("v(start)", 0, 80 * COUNT)
-    record.conversion(1, zero=20, coarse=0, fine=0, code=0)
+    record.conversion(1, zero=20, coarse=0, fine=1, code=1, drift_lsb=0.7)
     path = tmp_path / "conversions.txt"
     record.write(path)
     lines = dict(line.split(" = ") for line in conversions.figures("offset", conversions.read_table(path), VDD))
-    assert float(lines["offset_lsb"]) == pytest.approx(0.2 - 0.5, abs=0.02)
+    # charge 1 - 0.7 = 0.3 LSB, ZERO landed 0.2 LSB above: 0.3 + 0.5 - 0.2
+    assert float(lines["offset_lsb"]) == pytest.approx(0.6, abs=0.2)
+
+
+@pytest.mark.parametrize("fine, drift_lsb, expected", [(2, 0.2, 1.8), (0, 0.8, -0.8)])
+def test_offset_sign_follows_the_charge(tmp_path, fine, drift_lsb, expected):
+    # ZERO lands half an LSB above the threshold
+    record = Record(80 * COUNT)
+    record.out_start = 0.711 - 20 * LSB + 0.5 * LSB
+    record.pulse("v(start)", 0, 80 * COUNT)
+    record.conversion(1, zero=20, coarse=0, fine=fine, code=fine, drift_lsb=drift_lsb)
+    path = tmp_path / "conversions.txt"
+    record.write(path)
+    offset = conversions.decode(conversions.read_table(path), VDD)[0].offset_lsb
+    assert offset == pytest.approx(expected, abs=0.3)
 
 
 def test_offset_shows_zero_starting_above(tmp_path):
@@ -183,7 +197,7 @@ def test_offset_shows_zero_starting_above(tmp_path):
     path = tmp_path / "conversions.txt"
     record.write(path)
     lines = dict(line.split(" = ") for line in conversions.figures("offset", conversions.read_table(path), VDD))
-    assert float(lines["offset_lsb"]) > 25
+    assert float(lines["offset_lsb"]) < -25
 
 
 def three_conversions(codes, zeros):
