@@ -15,7 +15,7 @@ COUNT_S = 50e-9
 DECISION_DELAY_S = 1.5e-9
 CODE_SAMPLE_DELAY_S = 10e-9
 NOMINAL_LSB_V = 2.5e-6 * 3.125e-9 / 16e-12
-DIGITAL = ["v(start)", "v(valid)", "v(int_rst)", "v(in_sel)", "v(cmp_en)",
+DIGITAL = ["v(vdd)", "v(start)", "v(valid)", "v(int_rst)", "v(in_sel)", "v(cmp_en)",
            "v(en0)", "v(en1)", "v(en2)", "v(en3)", "v(ovr)", "v(zerr)"]
 CODE_BITS = [f"v(code{bit})" for bit in range(10)]
 ANALOG = ["v(xcore.out)", "v(xcore.vtf)", "i(viins)"]
@@ -53,6 +53,18 @@ def read_table(path):
     if missing:
         raise DecodeError(f"{path}: missing {', '.join(missing)}")
     return columns
+
+
+def simulated(columns, vdd):
+    """The record up to where the run stopped. linearize fills the rest of the
+    window with zeros (and repeats the last point at its end), and the supply
+    column shows where that begins."""
+    supply = columns["v(vdd)"]
+    up = next((index for index, value in enumerate(supply) if value > vdd / 2), None)
+    if up is None:
+        raise DecodeError("the supply never came up in the record")
+    down = next((index for index in range(up, len(supply)) if supply[index] < vdd / 2), len(supply))
+    return {name: values[:down] for name, values in columns.items()}
 
 
 # ---------------------------------------------------------------------------
@@ -231,9 +243,17 @@ def input_during(columns, conversion):
 # ---------------------------------------------------------------------------
 # Bench figures
 # ---------------------------------------------------------------------------
+class FlaggedConversion(DecodeError):
+    """A conversion that raised OVR or ZERR: its code is no reading."""
+
+    def __init__(self, message, lines):
+        super().__init__(message)
+        self.lines = lines
+
+
 def report_conversion(prefix, conversion):
     lines = [
-        (f"{prefix}code", conversion.code),
+        (f"{prefix}{'flagged_' if conversion.ovr or conversion.zerr else ''}code", conversion.code),
         (f"{prefix}zero_counts", conversion.zero_counts),
         (f"{prefix}coarse_counts", conversion.coarse_counts),
         (f"{prefix}fine_counts", conversion.fine_counts),
@@ -247,6 +267,7 @@ def report_conversion(prefix, conversion):
 
 
 def figures(bench, columns, vdd):
+    columns = simulated(columns, vdd)
     conversions = decode(columns, vdd)
     if not conversions:
         raise DecodeError("no conversion reached VALID")
@@ -254,8 +275,10 @@ def figures(bench, columns, vdd):
     if bench == "fullscale":
         first = conversions[0]
         start = last_before(crossings(columns["time"], columns["v(start)"], vdd / 2, True), first.release_s)
-        lines.append(f"conversion_us = {(first.valid_s - start) * 1e6:.4f}")
+        lines.append(f"{'flagged_' if first.ovr or first.zerr else ''}conversion_us = "
+                     f"{(first.valid_s - start) * 1e6:.4f}")
         lines += report_conversion("", first)
+        used = [first]
     elif bench == "linearity":
         if len(conversions) < 3:
             raise DecodeError(f"{len(conversions)} conversions reached VALID, 3 were run")
@@ -265,16 +288,23 @@ def figures(bench, columns, vdd):
             if largest - smallest > 0.01 * largest:
                 raise DecodeError(f"input moved from {smallest:.4g} A to {largest:.4g} A while integrating")
             lines += report_conversion(f"i{name}_", conversion)
-        lines.append(f"midscale_error_lsb = {middle.code - (low.code + high.code) / 2:.3f}")
+        flagged = any(c.ovr or c.zerr for c in (low, middle, high))
+        lines.append(f"{'flagged_' if flagged else ''}midscale_error_lsb = "
+                     f"{middle.code - (low.code + high.code) / 2:.3f}")
         lines.append(f"midscale_charge_error_lsb = "
                      f"{middle.charge_lsb - (low.charge_lsb + high.charge_lsb) / 2:.3f}")
         lines.append(f"zero_counts_min = {min(c.zero_counts for c in conversions[:3])}")
+        used = [low, middle, high]
     elif bench == "offset":
         first = conversions[0]
         lines.append(f"offset_lsb = {first.offset_lsb:.3f}")
         lines += report_conversion("", first)
+        used = []
     else:
         raise DecodeError(f"unknown bench {bench}")
+    flagged = [index + 1 for index, conversion in enumerate(used) if conversion.ovr or conversion.zerr]
+    if flagged:
+        raise FlaggedConversion(f"conversion {', '.join(map(str, flagged))} raised OVR or ZERR", lines)
     return lines
 
 
@@ -291,6 +321,11 @@ def main(argv=None):
     try:
         for line in figures(options.bench, read_table(options.table), vdd):
             print(line)
+    except FlaggedConversion as error:
+        for line in error.lines:
+            print(line)
+        print(f"conversions.py: {error}", file=sys.stderr)
+        return 1
     except DecodeError as error:
         print(f"conversions.py: {error}", file=sys.stderr)
         return 1

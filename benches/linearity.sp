@@ -2,20 +2,23 @@
 
 .param tstart=2u
 .include include/converter.inc
-* the input steps while the converter is past its integrate window; the
-* decoder refuses a run where it moved while integrating
-IIN   vnom iins pwl(0 0.3u 7.8u 0.3u 7.81u 2.5u 14.5u 2.5u 14.51u 4.7u)
+* steps to the next current on the VALID of each conversion, before the next
+* RESET ends; the decoder refuses a run where it moved while integrating
+BIIN  vnom iins i = 0.3u + 2.2u*(0.5+0.5*tanh((v(count)-0.5)*20))
++ + 2.2u*(0.5+0.5*tanh((v(count)-1.5)*20))
 
 .control
-save v(start) v(valid) v(int_rst) v(in_sel) v(cmp_en) v(en0) v(en1) v(en2) v(en3)
+save v(vdd) v(start) v(valid) v(int_rst) v(in_sel) v(cmp_en) v(en0) v(en1) v(en2) v(en3)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
-+ v(code9) v(ovr) v(zerr) v(xcore.out) v(xcore.vtf) v(xcore.vtc) i(viins)
-tran 0.25n 27u
++ v(code9) v(ovr) v(zerr) v(xcore.out) v(xcore.vtf) v(xcore.vtc) i(viins) v(count)
+* stop three quarters into the third VALID; linearize pads the rest of the window with zeros
+stop when v(count) > 2.75
+tran 0.25n 33u
 linearize
 set wr_singlescale
 set wr_vecnames
-wrdata conversions.txt v(start) v(valid) v(int_rst) v(in_sel) v(cmp_en) v(en0) v(en1)
-+ v(en2) v(en3) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-+ v(code8) v(code9) v(ovr) v(zerr) v(xcore.out) v(xcore.vtf) v(xcore.vtc) i(viins)
+wrdata conversions.txt v(vdd) v(start) v(valid) v(int_rst) v(in_sel) v(cmp_en) v(en0)
++ v(en1) v(en2) v(en3) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
++ v(code7) v(code8) v(code9) v(ovr) v(zerr) v(xcore.out) v(xcore.vtf) v(xcore.vtc) i(viins)
 .endc
 .end

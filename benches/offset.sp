@@ -5,15 +5,17 @@
 IIN   vnom iins 0
 
 .control
-save v(start) v(valid) v(int_rst) v(in_sel) v(cmp_en) v(en0) v(en1) v(en2) v(en3)
+save v(vdd) v(start) v(valid) v(int_rst) v(in_sel) v(cmp_en) v(en0) v(en1) v(en2) v(en3)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
-+ v(code9) v(ovr) v(zerr) v(xcore.out) v(xcore.vtf) v(xcore.vtc) i(viins)
-tran 0.25n 7.5u
++ v(code9) v(ovr) v(zerr) v(xcore.out) v(xcore.vtf) v(xcore.vtc) i(viins) v(count)
+* stop three quarters into the first VALID; linearize pads the rest of the window with zeros
+stop when v(count) > 0.75
+tran 0.25n 12.5u
 linearize
 set wr_singlescale
 set wr_vecnames
-wrdata conversions.txt v(start) v(valid) v(int_rst) v(in_sel) v(cmp_en) v(en0) v(en1)
-+ v(en2) v(en3) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-+ v(code8) v(code9) v(ovr) v(zerr) v(xcore.out) v(xcore.vtf) v(xcore.vtc) i(viins)
+wrdata conversions.txt v(vdd) v(start) v(valid) v(int_rst) v(in_sel) v(cmp_en) v(en0)
++ v(en1) v(en2) v(en3) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
++ v(code7) v(code8) v(code9) v(ovr) v(zerr) v(xcore.out) v(xcore.vtf) v(xcore.vtc) i(viins)
 .endc
 .end

@@ -5,9 +5,10 @@
 IIN   vnom iins 5u
 
 .control
-save v(valid) i(vsup) v(vdd)
+save v(valid) i(vsup) v(vdd) v(count)
+stop when v(count) > 0.75
 tran 0.25n 12.5u
-meas tran tvalid when v(valid)=0.6 rise=1
+meas tran tvalid when v(count)=0.1 rise=1
 let supply_power = -v(vdd)*i(vsup)
 meas tran analog_w avg supply_power from=2.1u to=$&tvalid
 let analog_uw = analog_w*1e6

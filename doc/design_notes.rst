@@ -90,9 +90,16 @@ The failures of the sequencer and its d_cosim wrapper are listed below.
      - The default truncation tolerance of ngspice.
      - ``trtol=1`` in the ratio deck.
    * - The comparator of the first cut had a systematic offset of +7 mV.
-     - Kickback of the 12/1.5 um input pair through the resistance of the
-       reference multiplexer.
-     - Reworked comparator; see its figures in the README.
+     - The NAND set-reset latch loaded its two inputs unequally, by the state
+       it held. Kickback through the multiplexer resistance added 5 mV.
+     - A latch set by PMOS devices, which stay off until their input has
+       fallen by a threshold.
+   * - With 0.3 pF after the reference multiplexer (kickback offset 1.4 mV),
+       a zero-input conversion read 1 for 3.9 LSB of charge.
+     - Each change of REF_SEL shared 0.3 pF charged to V_TC with V_TF, which
+       pulled V_TF about 10 mV low at the start of FINE.
+     - No capacitor after the multiplexer and a 4/1 um input pair. The 5 mV
+       systematic offset that remains is common to ZERO and FINE.
 
 1.4 References
 --------------
@@ -114,8 +121,40 @@ The failures of the sequencer and its d_cosim wrapper are listed below.
        so charging them drew about 8 pC from the divider.
      - They are returned to V_CMR, so that power-up charges only the 10 to
        30 mV offsets.
+   * - V_TF was still 23 mV low 1.9 us after power-up, and ZERO of the first
+       conversion ran on a moving reference.
+     - The input gates of the amplifier and dump buffer load the divider,
+       whose 600 kohm settles them slowly.
+     - A 300 kohm divider (4 uA), and START 2 us after the supply ramp in
+       every whole-converter bench.
 
-1.5 Simulation
+1.5 Conversion
+--------------
+
+The failures below are open. They stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At full scale FINE ran about 85 counts at tt, close to its limit of
+       88, and a 10 us bench window ended before VALID.
+     - At the coarse decisions the output reads about 10 mV (22 LSB) above
+       the level it settles to once the pulses stop, so COARSE stops early
+       and lands far below V_TF. The architecture assumed the opposite sign
+       for this overshoot.
+     - Not fixed. The benches now run to the longest conversion. The cause
+       (bias line VBN or amplifier settling under pulsing) is to be found.
+   * - At ss_cold ZERO reached its limit of 48 counts.
+     - V_TF sits higher above V_CMR at ss_cold, where the 2 um switches of
+       the switched-capacitor resistor do not settle, and the comparator adds
+       its systematic offset of 3 to 5 mV.
+     - Not fixed.
+
+1.6 Simulation
 --------------
 
 .. list-table::
@@ -128,5 +167,10 @@ The failures of the sequencer and its d_cosim wrapper are listed below.
    * - The whole converter took 278 CPU seconds for its first microsecond.
      - ``reltol=1e-4`` with Gear integration gave 37,000 accepted and 12,000
        rejected time points per microsecond on 264 PSP devices.
-     - ``reltol=1e-3``. Trapezoidal integration stops with "timestep too
-       small" at 1.442 us, so Gear is kept.
+     - ``reltol=1e-3`` and ``chgtol=1e-13``, about 11,000 time points per
+       microsecond. Trapezoidal integration stops with "timestep too small"
+       at 1.442 us, so Gear is kept. The ratio bench keeps ``reltol=1e-4``,
+       ``trtol=1`` and the default ``chgtol`` for its 0.1 LSB figure.
+   * - ``wrdata`` stopped a 16 minute run at its end.
+     - ngspice has no ``i()`` vector for a current source.
+     - The input current is read through a 0 V source in series.

@@ -104,7 +104,9 @@ class Record:
                     current = amps
             values = []
             for name in names:
-                if name == "v(xcore.out)":
+                if name == "v(vdd)":
+                    values.append(VDD if moment < self.length - 4 * STEP or moment > self.length - STEP else 0.0)
+                elif name == "v(xcore.out)":
                     values.append(out)
                 elif name == "v(xcore.vtf)":
                     values.append(self.threshold)
@@ -140,6 +142,22 @@ def test_fullscale_known_conversion(tmp_path):
     assert int(lines["coarse_counts"]) == 3
     assert int(lines["fine_counts"]) == 10
     assert float(lines["lsb_mv"]) == pytest.approx(0.5, rel=0.01)
+
+
+def test_flagged_conversion_gives_no_code(tmp_path):
+    record = fullscale_record()
+    record.pulse("v(ovr)", 0, record.length)
+    path = tmp_path / "conversions.txt"
+    record.write(path)
+    with pytest.raises(conversions.FlaggedConversion) as caught:
+        conversions.figures("fullscale", conversions.read_table(path), VDD)
+    names = [line.split(" = ")[0] for line in caught.value.lines]
+    assert "code" not in names and "conversion_us" not in names
+    assert "flagged_code" in names
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "conversions.py"), "fullscale",
+                             "--table", str(path), "--vdd", "1.2"], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "flagged_code = 106" in result.stdout
 
 
 def test_start_falling_edge_is_not_the_start(tmp_path):

@@ -38,6 +38,14 @@ CCTL1 rst_n 0 5f
 CCTL2 start 0 5f
 
 * ---------------------------------------------------------------------------
+* Conversion counter, bench instrumentation
+* ---------------------------------------------------------------------------
+* Each VALID pulse adds 1 V, so decks can stop after the last conversion and
+* step the input between conversions whatever their length.
+BCOUNT 0 count i = {1u}*(0.5+0.5*tanh((v(valid)-{vdd/2})*40))
+CCOUNT count 0 50f
+
+* ---------------------------------------------------------------------------
 * Core and sequencer
 * ---------------------------------------------------------------------------
 XCORE iin ibias clk en0 en1 en2 en3 in_sel int_rst ref_sel cmp_en cmp_out vdd 0

@@ -43,7 +43,33 @@ The analog core and the sequencer are delivered as two macros on one supply.
                                         +-----------------------+
 ```
 
-## 2. Results
+## 2. Ports
+
+The analog core (cdsadc_core) has the ports listed in the following table.
+
+| Port | Direction | Function |
+|---|---|---|
+| IIN | in | sensor current, 0 to 5 uA into the pin, held near V_CMR = 0.65 VDD |
+| IBIAS | in | 2.5 uA bias current into the pin |
+| CLK | in | 160 MHz pulse clock, 50 % duty |
+| EN[3:0] | in | unit enables, taken while CLK is low |
+| IN_SEL | in | 1 steers IIN to the summing node, 0 to the dump buffer |
+| INT_RST | in | 1 shorts the integrating capacitor |
+| REF_SEL | in | 0 selects V_TC, 1 selects V_TF |
+| CMP_EN | in | fires the comparator about 1.5 ns after the next falling edge of CLK |
+| CMP_OUT | out | 1 when the integrator output is above the selected threshold |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+The sequencer (cdsadc_seq) takes CLK, RST_N, START and CMP_OUT and drives the
+core inputs, CODE[9:0], VALID, OVR and ZERR. A conversion starts on the count
+after START is seen high and repeats while START stays high. Dropping START
+ends the conversion at the next count with INT_RST held. The phases are RESET
+(3 counts, 6 after OVR, ZERR or an aborted conversion), ZERO (up to 48), INTEGRATE
+(28), COARSE (up to 33), GAP (2), FINE (up to 88) and DONE (1), so a
+conversion never takes more than 203 counts (10.15 us). CODE is 32 n_c + n_f,
+saturated at 1023.
+
+## 3. Results
 
 Each figure below names its corner, the view that made it and the run. The
 views are the schematic (sg13_lv devices with junction areas and estimated wire
@@ -55,7 +81,7 @@ RESULTS_TABLE
 Rows that are not met, and parts not built yet, stand in signoff/pending with
 their best figure and the number of attempts.
 
-## 3. Set-up
+## 4. Set-up
 
 The project needs the `signoff` command (the project's sign-off, installed on
 this machine), ngspice 45 with d_cosim and Icarus, Icarus Verilog, Yosys with
@@ -74,7 +100,7 @@ line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list. `.ci/run` installs what it uses and calls
 `make test`.
 
-## 4. Layout of the repository
+## 5. Layout of the repository
 
 The files of the project are listed in the following table.
 
