@@ -171,6 +171,14 @@ The failures below are open. They stand in signoff/pending.
        microsecond. Trapezoidal integration stops with "timestep too small"
        at 1.442 us, so Gear is kept. The ratio bench keeps ``reltol=1e-4``,
        ``trtol=1`` and the default ``chgtol`` for its 0.1 LSB figure.
+   * - The linearity run at ff_hot stopped with "timestep too small" at
+       10.84 us, and its second input step fell inside an integrate window.
+     - The input stepped at fixed times, but ZERO runs 19 counts at ff_hot
+       and 36 at tt, so the conversions drift apart. The time step failure
+       is not understood (``chgtol=5e-14`` was too slow to finish the check).
+     - The input now steps on the VALID of each conversion, counted by a
+       bench integrator, and every whole-converter run stops after its last
+       VALID. The time step failure stays open.
    * - ``wrdata`` stopped a 16 minute run at its end.
      - ngspice has no ``i()`` vector for a current source.
      - The input current is read through a 0 V source in series.

@@ -30,7 +30,9 @@ run that covers it, with its status on the first transistor-level circuit.
        is raised when the first ZERO decision already reads above V_TF.
      - linearity and fullscale print the ZERO count of every conversion
        (zero_counts, at least 1); offset bench; sequencer test of ZERR.
-     - Covered by the benches. Figures in the README table.
+     - Covered. ZERO ran 36 counts at tt and 19 at ff_hot, and reached its
+       limit of 48 at ss_cold, where ZERR is raised (open in
+       signoff/pending).
    * - R2
      - high
      - The comparator was clocked on the edge that ends a four-unit coarse
@@ -41,8 +43,10 @@ run that covers it, with its status on the first transistor-level circuit.
        2 counts.
      - fullscale and linearity print coarse_landing_lsb (the FINE count
        needed from where COARSE stopped), at least 4.
-     - Covered by the benches. The model's landing margin over a grid is not
-       built yet (pending).
+     - FINE ran 71, 54 and 88 counts at tt, ff_hot and ss_cold for 5 uA.
+       The overshoot at the decisions has the other sign from the plan
+       (about 22 LSB high), so FINE runs near its limit (open). The model's
+       grid is not built yet.
    * - R3
      - high
      - A threshold spacing set by VDD times C_int, or R times C_int, spread
@@ -62,7 +66,8 @@ run that covers it, with its status on the first transistor-level circuit.
        behind a clock gate enabled once per count.
      - power bench, logic_uw from OpenSTA on the synthesised netlist with the
        activity of its own Icarus run.
-     - Covered by the power bench.
+     - Covered. 261.6 uW at tt, of which the sequencer takes 127 uW
+       (against its 100 uW budget).
    * - R5
      - medium
      - A one-count reset through 7 kohm leaves 7 mV on 17.6 pF, so dies with
@@ -72,8 +77,9 @@ run that covers it, with its status on the first transistor-level circuit.
        2 kohm at ss_cold, and INT_RST stays high while idle or in reset.
      - offset bench at 110 C over mismatch; sequencer test of the long reset;
        fullscale starts from power-up.
-     - Covered. The switch is 1.75 kohm at ss_cold by hand calculation from a
-       DC run.
+     - Covered by the sequencer tests. The switch size is scaled from DC runs
+       of 1/2 um and 2/4 um gates at ss_cold (6.1 and 3.1 kohm), giving
+       about 1.75 kohm for 3.5/7 um. The offset row is open.
    * - R6
      - medium
      - Between 5.71 and about 6 uA the code clips at 1023 with OVR low.

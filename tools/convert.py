@@ -28,9 +28,10 @@ def parse_current(text):
 
 
 def code_from(output):
-    found = re.findall(r"^\s*(?:fullscale\s+\S+\s+)?code\s*=\s*([0-9]+)\b", output, re.M)
+    """The code from signoff's line 'fullscale tt: ..., code=904, ...'."""
+    found = re.findall(r"^fullscale tt\b[^:\n]*:.*?(?<![\w])code=([0-9]+)\b", output, re.M)
     if len(found) != 1:
-        raise ValueError(f"the bench printed {len(found)} codes")
+        raise ValueError(f"the bench printed {len(found)} valid codes")
     return int(found[0])
 
 
