@@ -75,19 +75,19 @@ Every figure comes from the schematic (sg13_lv devices with junction areas and
 estimated wire loads, the sequencer in d_cosim). No layout is drawn and the
 Python model is not written yet.
 
-The figures below come from `signoff run signoff/cdsadc.toml` at commit
-67f8de9 on this machine (8 cores, 29 minutes wall, 188 CPU minutes), on the
+The figures below come from the clean-clone run of `.ci/run` at commit
+3c3c9b8 on this machine (8 cores, 39 minutes wall, 253 CPU minutes), on the
 schematic. The limits are the specification's. Rows marked open stand in
 signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | midscale_linearity (LSB) | within 2 | 0.50 | no reading (ZERR, OVR) | no reading (time step) | open |
-| conversion_time (us) | at most 12 | 8.35 | 9.75 (ZERR, OVR) | 6.70 | open at ss_cold |
-| fullscale_code | 768 to 1022 | 903 | 888 (ZERR, OVR) | 918 | open at ss_cold |
+| conversion_time (us) | at most 12 | 8.35 | no reading (ZERR, OVR) | 6.70 | open at ss_cold |
+| fullscale_code | 768 to 1022 | 903 | no reading (ZERR, OVR) | 918 | open at ss_cold |
 | fullscale_code_typical | 806 to 986 at tt | 903 | | | met |
 | ratio_error (LSB), 10 samples at tt | within 0.5 | 0.081 to 0.119 | | | met |
-| input_offset (LSB), 10 samples at tt, 110 C | within 2 | -4.02 to 7.65 | | | open |
+| input_offset (LSB), 10 samples at tt, 110 C | within 2 | -0.37 to 7.65, 3 outside | | | open |
 | power (uW) | at most 400 at tt | 261.6 (134.6 analog, 127.0 sequencer) | | | met |
 | phase_margin (deg), 0 C / 110 C | at least 55 | 70.9 / 67.8 | 74.0 / 71.5 | 67.5 / 65.1 | met |
 | dumpbuf_phase_margin (deg), 0 C / 110 C | at least 55 | 85.3 / 76.4 | 93.6 / 84.3 | 78.8 / 70.5 | met |
@@ -97,17 +97,17 @@ signoff/pending.
 
 At ss_cold ZERO reaches
 its limit of 48 counts and FINE its limit of 88, so the converter flags the
-conversion. Since that run the whole-converter decoder refuses a flagged
-conversion as a reading, the benches stop after their last VALID, and the
-linearity input steps on VALID instead of at fixed times (at ff_hot the fixed
-steps fell inside the second integrate window).
+conversion with ZERR and OVR, and the decoder gives no reading from a flagged
+conversion (the flagged full-scale code is 888 in 9.75 us). The linearity run
+at ff_hot stops with "timestep too small" at 10.84 us.
 
 The planted fault (Miller capacitors of the amplifier cut to a tenth) is
-caught by phase_margin, 7.9 deg at ff_hot and 110 C.
+caught by phase_margin (7.9 deg at ff_hot and 110 C in the run at 67f8de9).
 
-The whole-converter runs take about 52 CPU seconds per simulated microsecond
-(linearity at tt, 27 us in 1397 s), against the plan's 25. The longest bench,
-linearity, runs about 23 minutes a corner.
+The whole-converter runs took about 83 CPU seconds per simulated microsecond
+in that run, with all 8 cores busy (linearity at ss_cold, 27.8 us in 2305 s),
+and about 52 alone, against the plan's 25. The longest bench, linearity, took
+34 minutes at tt and 38 minutes at ss_cold.
 
 Rows that are not met, and parts not built yet, stand in signoff/pending with
 their best figure and the number of attempts.
