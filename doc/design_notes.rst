@@ -140,14 +140,18 @@ The failures below are open. They stand in signoff/pending.
    * - Failure
      - Cause
      - Fix
-   * - At full scale FINE ran about 85 counts at tt, close to its limit of
-       88, and a 10 us bench window ended before VALID.
-     - At the coarse decisions the output reads about 10 mV (22 LSB) above
-       the level it settles to once the pulses stop, so COARSE stops early
-       and lands far below V_TF. The architecture assumed the opposite sign
-       for this overshoot.
-     - Not fixed. The benches now run to the longest conversion. The cause
-       (bias line VBN or amplifier settling under pulsing) is to be found.
+   * - At full scale FINE ran 71 counts at tt and reached its limit of 88 at
+       ss_cold.
+     - During COARSE every slot carries a pulse, so the decision 1.5 ns after
+       the slot-6 pulse catches the integrator recovering from it. A run of
+       the fullscale deck at tt with the summing node saved shows SUM
+       15.7 mV above V_CMR at the coarse decisions and 5 mV below it in FINE,
+       while the capacitor voltage steps by 15.4 mV a count as it should. The
+       output therefore reads about 21 LSB high, so COARSE stops early and
+       lands far below V_TF. The plan assumed a lag of the other sign. The
+       steering rail vhigh also droops 54 mV during COARSE.
+     - Not fixed. The overshoot belongs in the spacing of V_TC below V_TF (or
+       in a later decision point), measured at each corner.
    * - At ss_cold ZERO reached its limit of 48 counts.
      - V_TF sits higher above V_CMR at ss_cold, where the 2 um switches of
        the switched-capacitor resistor do not settle, and the comparator adds
