@@ -143,6 +143,10 @@ class Conversion:
     zero_threshold_v: float
 
     @property
+    def flagged(self):
+        return bool(self.ovr or self.zerr)
+
+    @property
     def charge_lsb(self):
         """Charge of the integrate window in fine pulses, residues included."""
         return self.code + (self.zero_level_v - self.end_level_v) / self.lsb_v
@@ -253,7 +257,7 @@ class FlaggedConversion(DecodeError):
 
 def report_conversion(prefix, conversion):
     lines = [
-        (f"{prefix}{'flagged_' if conversion.ovr or conversion.zerr else ''}code", conversion.code),
+        (f"{prefix}{'flagged_' if conversion.flagged else ''}code", conversion.code),
         (f"{prefix}zero_counts", conversion.zero_counts),
         (f"{prefix}coarse_counts", conversion.coarse_counts),
         (f"{prefix}fine_counts", conversion.fine_counts),
@@ -275,7 +279,7 @@ def figures(bench, columns, vdd):
     if bench == "fullscale":
         first = conversions[0]
         start = last_before(crossings(columns["time"], columns["v(start)"], vdd / 2, True), first.release_s)
-        lines.append(f"{'flagged_' if first.ovr or first.zerr else ''}conversion_us = "
+        lines.append(f"{'flagged_' if first.flagged else ''}conversion_us = "
                      f"{(first.valid_s - start) * 1e6:.4f}")
         lines += report_conversion("", first)
         used = [first]
@@ -288,7 +292,7 @@ def figures(bench, columns, vdd):
             if largest - smallest > 0.01 * largest:
                 raise DecodeError(f"input moved from {smallest:.4g} A to {largest:.4g} A while integrating")
             lines += report_conversion(f"i{name}_", conversion)
-        flagged = any(c.ovr or c.zerr for c in (low, middle, high))
+        flagged = any(conversion.flagged for conversion in (low, middle, high))
         lines.append(f"{'flagged_' if flagged else ''}midscale_error_lsb = "
                      f"{middle.code - (low.code + high.code) / 2:.3f}")
         lines.append(f"midscale_charge_error_lsb = "
@@ -302,7 +306,8 @@ def figures(bench, columns, vdd):
         used = []
     else:
         raise DecodeError(f"unknown bench {bench}")
-    flagged = [index + 1 for index, conversion in enumerate(used) if conversion.ovr or conversion.zerr]
+    # offset keeps a flagged conversion, whose ZERO landing is its figure
+    flagged = [index + 1 for index, conversion in enumerate(used) if conversion.flagged]
     if flagged:
         raise FlaggedConversion(f"conversion {', '.join(map(str, flagged))} raised OVR or ZERR", lines)
     return lines

@@ -82,9 +82,8 @@ XMP23 CTC  PH2B VCMR VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 * and draws no charge from the divider.
 XC5  XTF  VCMR cap_cmim w=18.26u l=18.26u
 XC6  XTC  VCMR cap_cmim w=18.26u l=18.26u
-* 4 pF at the outputs: the comparator's 0.3 pF input node, switched from one
-* threshold to the other, then moves V_TF by 2.7 mV at most, with a time
-* constant of about 110 ns
+* 4 pF at the outputs, against the charge of the comparator's input gate
+* (36 fF) moved from one threshold to the other on each REF_SEL change
 XR3  XTF  VTF  VSS  rppd w=0.5u l=48.65u b=0
 XR4  XTC  VTC  VSS  rppd w=0.5u l=48.65u b=0
 XC7  VTF  VCMR cap_cmim w=51.64u l=51.64u

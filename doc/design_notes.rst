@@ -100,6 +100,14 @@ The failures of the sequencer and its d_cosim wrapper are listed below.
        pulled V_TF about 10 mV low at the start of FINE.
      - No capacitor after the multiplexer and a 4/1 um input pair. The 5 mV
        systematic offset that remains is common to ZERO and FINE.
+   * - With hold switches that float the comparator gates during evaluation,
+       a decision took more than 3 ns at tt.
+     - The floating gates followed the falling tail node down to 0.3 V.
+     - Rejected, the gates stay driven.
+   * - With a current-limited 0.3/1 um tail and 2/1 um latch devices the
+       latch did not resolve within 3 ns at tt.
+     - Too little regeneration current.
+     - Rejected, a 0.5/0.26 um tail and 2/0.5 um latch devices.
 
 1.4 References
 --------------
@@ -183,6 +191,13 @@ The failures below are open. They stand in signoff/pending.
      - The input now steps on the VALID of each conversion, counted by a
        bench integrator, and every whole-converter run stops after its last
        VALID. The time step failure stays open.
+   * - A ``.control`` expression with ``>`` wrote a file named ``0.6)``.
+     - ngspice reads ``>`` in a control line as an output redirect.
+     - ``gt`` in control expressions.
+   * - Measures of one deck landed in the wrong plot.
+     - Plot names such as ``ac1`` shift when an ``op`` runs first, and a
+       ``let`` vector belongs to the current plot.
+     - Results are carried between analyses in ``set`` variables.
    * - ``wrdata`` stopped a 16 minute run at its end.
      - ngspice has no ``i()`` vector for a current source.
      - The input current is read through a 0 V source in series.
