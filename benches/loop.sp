@@ -30,7 +30,8 @@ Ccmr     vcmr   0      10p
 Vtf      vtf    0      {0.65*vdd + 0.011}
 Vtc      vtc    0      {0.65*vdd - 0.026}
 
-Xarray   ibias clk en en en en SUM vdd vbn vdd vss cdsadc_refarray
+Xgate    clk en en en en p0 p1 p2 p3 pb0 pb1 pb2 pb3 vdd vss cdsadc_unitgate
+Xarray   ibias p0 p1 p2 p3 pb0 pb1 pb2 pb3 SUM vdd vbn vdd vss cdsadc_refarray
 Xamp     vcmr INN out vbn vdd vss cdsadc_amp
 Xcint    out SUM cap_cmim w=103.3u l=103.3u
 Xreset   SUM out idle vdd vss cdsadc_reset

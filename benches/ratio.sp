@@ -82,7 +82,8 @@ Rreset   rstsrc rst    1k
 * ============================================================================
 * Integrator with the unit array
 * ============================================================================
-Xarray   ibias clk en0 en1 en2 en3 sum vdd vbn vdd vss cdsadc_refarray
+Xgate    clk en0 en1 en2 en3 p0 p1 p2 p3 pb0 pb1 pb2 pb3 vdd vss cdsadc_unitgate
+Xarray   ibias p0 p1 p2 p3 pb0 pb1 pb2 pb3 sum vdd vbn vdd vss cdsadc_refarray
 Xamp     vcmr sum out vbn vdd vss cdsadc_amp
 Xcint    out sum cap_cmim w=103.3u l=103.3u
 Xreset   sum out rst vdd vss cdsadc_reset

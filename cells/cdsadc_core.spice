@@ -20,7 +20,10 @@ XRST  SUM OUT INT_RST VDD VSS cdsadc_reset
 * ---------------------------------------------------------------------------
 * Unit array, idle units steered to VDD
 * ---------------------------------------------------------------------------
-XREF  IBIAS CLK EN0 EN1 EN2 EN3 SUM VDD VBN VDD VSS cdsadc_refarray
+XGATE CLK EN0 EN1 EN2 EN3 PULSE0 PULSE1 PULSE2 PULSE3 PULSEB0 PULSEB1 PULSEB2
++ PULSEB3 VDD VSS cdsadc_unitgate
+XREF  IBIAS PULSE0 PULSE1 PULSE2 PULSE3 PULSEB0 PULSEB1 PULSEB2 PULSEB3 SUM VDD
++ VBN VDD VSS cdsadc_refarray
 
 * ---------------------------------------------------------------------------
 * Input steering and dump
@@ -48,5 +51,14 @@ CW6   VTF  VSS  10f
 CW7   VTC  VSS  10f
 CW8   DUMP VSS  20f
 CW9   IIN  VSS  15f
+* gate outputs run 20 um to their drivers in the array
+CW10  PULSE0  VSS 3f
+CW11  PULSE1  VSS 3f
+CW12  PULSE2  VSS 3f
+CW13  PULSE3  VSS 3f
+CW14  PULSEB0 VSS 3f
+CW15  PULSEB1 VSS 3f
+CW16  PULSEB2 VSS 3f
+CW17  PULSEB3 VSS 3f
 
 .ends cdsadc_core
