@@ -5,7 +5,7 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all rtl tables convert test pytest signoff pending clean
+.PHONY: all rtl tables layout convert sweep test pytest signoff pending clean
 
 all: rtl
 
@@ -25,10 +25,22 @@ tables:
 	$(PYTHON) tools/gm_id_tables.py --out tables
 
 # ---------------------------------------------------------------------------
+# Drawn blocks, GDS under build/layout and their pictures in doc/
+# ---------------------------------------------------------------------------
+layout:
+	$(PYTHON) layout/draw.py --out $(BUILD)/layout --picture
+
+# ---------------------------------------------------------------------------
 # One conversion at typical, CURRENT in uA
 # ---------------------------------------------------------------------------
 convert: rtl
 	$(PYTHON) tools/convert.py $(CURRENT)
+
+# ---------------------------------------------------------------------------
+# Conversions over every coarse residue at typical, outside CI
+# ---------------------------------------------------------------------------
+sweep: rtl
+	$(PYTHON) tools/sweep.py
 
 # ---------------------------------------------------------------------------
 # Project tests, sign-off and open items
@@ -38,8 +50,12 @@ test: rtl pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	signoff run signoff/cdsadc.toml
+# Both configurations run even when the first fails
+signoff: rtl layout
+	status=0; \
+	signoff run signoff/core.toml || status=1; \
+	signoff run signoff/cdsadc.toml || status=1; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

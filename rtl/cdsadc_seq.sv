@@ -28,11 +28,11 @@ module cdsadc_seq_channel (
   // Phase limits in counts
   localparam int RESET_SHORT    = 3;
   localparam int RESET_LONG     = 6;
-  localparam int ZERO_LIMIT     = 48;
+  localparam int ZERO_LIMIT     = 56;
   localparam int INTEGRATE_LEN  = 28;
   localparam int COARSE_LIMIT   = 33;
   localparam int GAP_LEN        = 2;
-  localparam int FINE_LIMIT     = 88;
+  localparam int FINE_LIMIT     = 96;
   localparam int CODE_MAX       = 1023;
 
   typedef enum logic [2:0] {

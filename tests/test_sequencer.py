@@ -221,7 +221,7 @@ def test_zerr_when_zero_reaches_its_limit(testbench):
     first_integrate = next(i for i, count in enumerate(window)
                            if count["in_sel"] == 1)
     zero = [count for count in window[:first_integrate] if count["pulses"] == 1]
-    assert len(zero) == 48
+    assert len(zero) == 56
 
 
 def test_ovr_when_code_exceeds_full_scale(testbench):
@@ -242,6 +242,17 @@ def test_ovr_when_coarse_reaches_its_limit(testbench):
     coarse = [count for count in conversion_window(counts)
               if count["pulses"] == 32]
     assert len(coarse) == 33
+
+
+def test_ovr_when_fine_reaches_its_limit(testbench):
+    counts, _ = simulate(testbench, iin_na=2500.0, vtc_lsb=-140.0)
+    results = valid_counts(counts)
+    assert len(results) == 1 and results[0]["ovr"] == 1
+    window = conversion_window(counts)
+    first_integrate = next(i for i, count in enumerate(window)
+                           if count["in_sel"] == 1)
+    fine = [count for count in window[first_integrate:] if count["pulses"] == 1]
+    assert len(fine) == 96
 
 
 def test_no_flags_at_full_scale(testbench):

@@ -4,11 +4,10 @@
 
 `timescale 1ns/1ps
 
-// The output is kept in fine LSB relative to V_TF, so V_TC sits at -76.
+// The output is kept in fine LSB relative to V_TF, so V_TC sits at -S.
 // A unit pulse adds one LSB and the input takes 2 LSB a slot per I_U.
 module cdsadc_frontend_model #(
   parameter real UNIT_NA      = 2500.0,
-  parameter real VTC_LSB      = -76.0,
   parameter real FIRE_DELAY   = 1.5
 ) (
   input  logic       CLK,
@@ -19,6 +18,7 @@ module cdsadc_frontend_model #(
   input  logic       CMP_EN,
   input  real        IIN_NA,
   input  real        RESET_LSB,
+  input  real        VTC_LSB,
   output logic       CMP_OUT,
   output real        VOUT_LSB
 );

@@ -17,7 +17,8 @@ module cdsadc_seq_power_tb;
   logic [9:0] code;
   logic       valid, ovr, zerr;
   real        iin_na, vout_lsb;
-  real        reset_lsb = -22.3;
+  real        reset_lsb = -26.3;
+  real        vtc_lsb   = -46.0;
   string      vcd_file;
 
   cdsadc_seq dut (
@@ -29,7 +30,8 @@ module cdsadc_seq_power_tb;
   cdsadc_frontend_model frontend (
     .CLK (clk), .EN (en), .IN_SEL (in_sel), .INT_RST (int_rst),
     .REF_SEL (ref_sel), .CMP_EN (cmp_en), .IIN_NA (iin_na),
-    .RESET_LSB (reset_lsb), .CMP_OUT (cmp_out), .VOUT_LSB (vout_lsb)
+    .RESET_LSB (reset_lsb), .VTC_LSB (vtc_lsb), .CMP_OUT (cmp_out),
+    .VOUT_LSB (vout_lsb)
   );
 
   always #(PERIOD / 2.0) clk = ~clk;

@@ -16,7 +16,7 @@ module seq_tb;
   logic       in_sel, int_rst, ref_sel, cmp_en;
   logic [9:0] code;
   logic       valid, ovr, zerr;
-  real        iin_na, iin_next_na, reset_lsb, vout_lsb;
+  real        iin_na, iin_next_na, reset_lsb, vtc_lsb, vout_lsb;
   integer     conversions, abort_count, max_counts, start_count, stop_count;
   logic       restart;
 
@@ -29,7 +29,8 @@ module seq_tb;
   cdsadc_frontend_model frontend (
     .CLK (clk), .EN (en), .IN_SEL (in_sel), .INT_RST (int_rst),
     .REF_SEL (ref_sel), .CMP_EN (cmp_en), .IIN_NA (iin_na),
-    .RESET_LSB (reset_lsb), .CMP_OUT (cmp_out), .VOUT_LSB (vout_lsb)
+    .RESET_LSB (reset_lsb), .VTC_LSB (vtc_lsb), .CMP_OUT (cmp_out),
+    .VOUT_LSB (vout_lsb)
   );
 
   always #(PERIOD / 2.0) clk = ~clk;
@@ -40,7 +41,8 @@ module seq_tb;
   initial begin
     if (!$value$plusargs("iin_na=%f", iin_na))           iin_na = 2500.0;
     if (!$value$plusargs("iin_next_na=%f", iin_next_na)) iin_next_na = iin_na;
-    if (!$value$plusargs("reset_lsb=%f", reset_lsb))     reset_lsb = -22.3;
+    if (!$value$plusargs("reset_lsb=%f", reset_lsb))     reset_lsb = -26.3;
+    if (!$value$plusargs("vtc_lsb=%f", vtc_lsb))         vtc_lsb = -46.0;
     if (!$value$plusargs("conversions=%d", conversions)) conversions = 1;
     if (!$value$plusargs("abort_count=%d", abort_count)) abort_count = 0;
     if (!$value$plusargs("max_counts=%d", max_counts))   max_counts = 1000;
