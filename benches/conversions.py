@@ -18,7 +18,12 @@ NOMINAL_LSB_V = 2.5e-6 * 3.125e-9 / 16e-12
 DIGITAL = ["v(vdd)", "v(start)", "v(valid)", "v(int_rst)", "v(in_sel)", "v(cmp_en)",
            "v(en0)", "v(en1)", "v(en2)", "v(en3)", "v(ovr)", "v(zerr)"]
 CODE_BITS = [f"v(code{bit})" for bit in range(10)]
-ANALOG = ["v(xcore.out)", "v(xcore.vtf)", "i(viins)"]
+ANALOG = ["v(xcore.out)", "v(xcore.vtf)", "v(xcore.vtc)", "v(xcore.xcmp.seen)",
+          "v(xcore.xcmp.seencoarse)", "i(viins)"]
+# GAP runs two counts after the decision that ends COARSE; the output is read
+# 90 ns after it, settled and before the GAP decision fires
+GAP_SAMPLE_DELAY_S = 90e-9
+PULSES_AFTER_DECISION = 4
 
 
 class DecodeError(Exception):
@@ -141,6 +146,7 @@ class Conversion:
     zero_level_v: float
     end_level_v: float
     zero_threshold_v: float
+    overshoot_lsb: float = None
 
     @property
     def flagged(self):
@@ -209,9 +215,19 @@ def decode(columns, vdd):
         end_decision = last_before(decisions, valid, integrate_to) + DECISION_DELAY_S
         first_level = sample(time, out, first_decision)
         zero_level = sample(time, out, zero_decision)
-        lsb = (zero_level - first_level) / zero_pulses if zero_pulses else NOMINAL_LSB_V
+        # Against V_TF, because V_CMR still settling after power-up moves the
+        # output and the threshold alike
+        rise = ((zero_level - sample(time, threshold, zero_decision))
+                - (first_level - sample(time, threshold, first_decision)))
+        lsb = rise / zero_pulses if zero_pulses else NOMINAL_LSB_V
         if lsb <= 0:
-            raise DecodeError(f"ZERO moved the output by {zero_level - first_level:.4g} V in {zero_pulses} pulses")
+            raise DecodeError(f"ZERO moved the output by {rise:.4g} V against V_TF in {zero_pulses} pulses")
+
+        overshoot = None
+        if coarse:
+            coarse_end = last_before(crossings(time, all_units, level, False), valid, integrate_to)
+            overshoot = coarse_overshoot(columns, last_before(decisions, coarse_end, integrate_to)
+                                         + DECISION_DELAY_S, lsb)
 
         at = valid + CODE_SAMPLE_DELAY_S
         bits = [sample(time, columns[name], at) > level for name in CODE_BITS]
@@ -230,8 +246,23 @@ def decode(columns, vdd):
             zero_level_v=zero_level,
             end_level_v=sample(time, out, end_decision),
             zero_threshold_v=sample(time, threshold, zero_decision),
+            overshoot_lsb=overshoot,
         ))
     return found
+
+
+def coarse_overshoot(columns, decision, lsb):
+    """How far the decision that ended COARSE read the output above its true
+    level, in LSB. The comparator sees the filtered output against the
+    filtered V_TC, so its reading referred to the output is seen less
+    (seencoarse less V_TC). The true level is the settled output in GAP less the
+    slot-7 pulses that still followed the decision."""
+    time = columns["time"]
+    reading = (sample(time, columns["v(xcore.xcmp.seen)"], decision)
+               - sample(time, columns["v(xcore.xcmp.seencoarse)"], decision)
+               + sample(time, columns["v(xcore.vtc)"], decision))
+    settled = sample(time, columns["v(xcore.out)"], decision + GAP_SAMPLE_DELAY_S)
+    return (reading - (settled - PULSES_AFTER_DECISION * lsb)) / lsb
 
 
 def input_during(columns, conversion):
@@ -261,13 +292,31 @@ def report_conversion(prefix, conversion):
         (f"{prefix}zero_counts", conversion.zero_counts),
         (f"{prefix}coarse_counts", conversion.coarse_counts),
         (f"{prefix}fine_counts", conversion.fine_counts),
-        (f"{prefix}coarse_landing_lsb", conversion.fine_counts),
         (f"{prefix}charge_lsb", round(conversion.charge_lsb, 3)),
         (f"{prefix}lsb_mv", round(conversion.lsb_v * 1e3, 4)),
         (f"{prefix}ovr", conversion.ovr),
         (f"{prefix}zerr", conversion.zerr),
     ]
+    if conversion.overshoot_lsb is not None:
+        lines.append((f"{prefix}overshoot_lsb", round(conversion.overshoot_lsb, 2)))
     return [f"{name} = {value}" for name, value in lines]
+
+
+def margins(conversions):
+    """Smallest and largest ZERO counts, the FINE counts after a coarse phase
+    (a FINE run with no coarse count is the charge itself, however small), and
+    the coarse overshoot, over every conversion of the run."""
+    zeros = [conversion.zero_counts for conversion in conversions]
+    lines = [f"zero_counts_min = {min(zeros)}", f"zero_counts_max = {max(zeros)}",
+             f"fine_counts_max = {max(conversion.fine_counts for conversion in conversions)}"]
+    landed = [conversion.fine_counts for conversion in conversions if conversion.coarse_counts]
+    if landed:
+        lines.append(f"coarse_landing_min = {min(landed)}")
+    overshoots = [conversion.overshoot_lsb for conversion in conversions if conversion.overshoot_lsb is not None]
+    if overshoots:
+        lines.append(f"overshoot_lsb_min = {min(overshoots):.2f}")
+        lines.append(f"overshoot_lsb_max = {max(overshoots):.2f}")
+    return lines
 
 
 def figures(bench, columns, vdd):
@@ -297,7 +346,6 @@ def figures(bench, columns, vdd):
                      f"{middle.code - (low.code + high.code) / 2:.3f}")
         lines.append(f"midscale_charge_error_lsb = "
                      f"{middle.charge_lsb - (low.charge_lsb + high.charge_lsb) / 2:.3f}")
-        lines.append(f"zero_counts_min = {min(c.zero_counts for c in conversions[:3])}")
         used = [low, middle, high]
     elif bench == "offset":
         first = conversions[0]
@@ -306,6 +354,7 @@ def figures(bench, columns, vdd):
         used = []
     else:
         raise DecodeError(f"unknown bench {bench}")
+    lines += margins(used or conversions[:1])
     # offset keeps a flagged conversion, whose ZERO landing is its figure
     flagged = [index + 1 for index, conversion in enumerate(used) if conversion.flagged]
     if flagged:

@@ -1,13 +1,14 @@
 * fullscale: 5 uA conversion from power-up
 
-.param tstart=2u iin_ua=5
+.param tstart=2u iin_ua=5 vdd_start=0
 .include include/converter.inc
 IIN   vnom iins {iin_ua*1u}
 
 .control
 save v(vdd) v(start) v(valid) v(int_rst) v(in_sel) v(cmp_en) v(en0) v(en1) v(en2) v(en3)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
-+ v(code9) v(ovr) v(zerr) v(xcore.out) v(xcore.vtf) v(xcore.vtc) i(viins) v(count)
++ v(code9) v(ovr) v(zerr) v(xcore.out) v(xcore.vtf) v(xcore.vtc) v(xcore.xcmp.seen)
++ v(xcore.xcmp.seencoarse) i(viins) v(count)
 * stop three quarters into the first VALID; linearize pads the rest of the window with zeros
 stop when v(count) > 0.75
 tran 0.25n 12.5u
@@ -16,6 +17,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata conversions.txt v(vdd) v(start) v(valid) v(int_rst) v(in_sel) v(cmp_en) v(en0)
 + v(en1) v(en2) v(en3) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-+ v(code7) v(code8) v(code9) v(ovr) v(zerr) v(xcore.out) v(xcore.vtf) v(xcore.vtc) i(viins)
++ v(code7) v(code8) v(code9) v(ovr) v(zerr) v(xcore.out) v(xcore.vtf) v(xcore.vtc)
++ v(xcore.xcmp.seen) v(xcore.xcmp.seencoarse) i(viins)
 .endc
 .end

@@ -37,7 +37,7 @@ Xcint    out SUM cap_cmim w=103.3u l=103.3u
 Xreset   SUM out idle vdd vss cdsadc_reset
 Xinput   IIN SUM dump sel vdd vss cdsadc_inswitch
 Xdump    vcmr dump vbn vdd vss cdsadc_dumpbuf
-Xcomp    out vtf vtc sel clk idle cmpout vdd vss cdsadc_comparator
+Xcomp    out vtf vtc sel clk idle cmpout vbn vdd vss cdsadc_comparator
 
 Lopen    out    shifted 1g
 Elevel   shifted SUM   LEVEL 0 1

@@ -1,6 +1,8 @@
 * power: supply power of a full-scale conversion
 
-.param tstart=2u
+* starts at the settled references, so START needs no power-up wait
+.param tstart=0.4u vdd_start={vdd}
+.ic v(xcore.vcmr)={0.65*vdd} v(xcore.vtf)={0.65*vdd+12.7m} v(xcore.vtc)={0.65*vdd-25.4m}
 .include include/converter.inc
 IIN   vnom iins 5u
 
@@ -10,7 +12,7 @@ stop when v(count) > 0.75
 tran 0.25n 12.5u
 meas tran tvalid when v(count)=0.1 rise=1
 let supply_power = -v(vdd)*i(vsup)
-meas tran analog_w avg supply_power from=2.1u to=$&tvalid
+meas tran analog_w avg supply_power from=0.5u to=$&tvalid
 let analog_uw = analog_w*1e6
 print analog_uw
 .endc

@@ -1,86 +1,166 @@
 * ============================================================================
-* cdsadc_comparator.spice   reference mux, StrongARM latch, SR latch
+* cdsadc_comparator.spice   filtered preamplifier, StrongARM and SR latch
 * ============================================================================
 
-.subckt cdsadc_comparator INP VTF VTC REF_SEL CLK CMP_EN OUT VDD VSS
+.subckt cdsadc_comparator INP VTF VTC REF_SEL CLK CMP_EN OUT VBN VDD VSS
 
 * ----------------------------------------------------------------------------
-* Reference mux and input filters
+* Input filters
 * ----------------------------------------------------------------------------
-XMSELN    selb    REF_SEL VSS     VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-XMSELP    selb    REF_SEL VDD     VDD sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+* 10 kohm rppd into 1 pF cap_cmim, 10 ns: cuts the 160 MHz slot ripple by 10
+* on its own and by about 100 with the preamplifier pole behind it
+XRSEEN        INP          seen         VSS          rppd w=0.5u l=19u b=0
+XCSEEN        seen         VSS          cap_cmim w=25.8u l=25.8u
 
-* 0.3u/0.15u pmos, about 18 kohm at tt and 55 kohm at ss_cold
-* (pmos_switch rows of delay_tt and delay_ss_cold), so each gate filter is
-* set by this resistor and not by the source behind it
-XMFINE    VTF     selb    ref     VDD sg13_lv_pmos w=0.3u  l=0.15u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-XMCOARSE  VTC     REF_SEL ref     VDD sg13_lv_pmos w=0.3u  l=0.15u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-XMPASS    INP     VSS     input   VDD sg13_lv_pmos w=0.3u  l=0.15u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+* Each threshold is filtered before it is selected, so a REF_SEL change moves
+* no charge between V_TF and V_TC.
+XRFINE        VTF          seenref      VSS          rppd w=0.5u l=19u b=0
+XCFINE        seenref      VSS          cap_cmim w=25.8u l=25.8u
+XRCOARSE      VTC          seencoarse   VSS          rppd w=0.5u l=19u b=0
+XCCOARSE      seencoarse   VSS          cap_cmim w=25.8u l=25.8u
 
-* No capacitor after the mux. A 0.3 pF one cut the kickback offset to 1.4 mV,
-* but switched between V_TC and V_TF it pulled V_TF 10 mV at the start of
-* FINE, and a zero-input conversion read 1 for 3.9 LSB of charge. The 5 mV
-* systematic offset left now is common to ZERO and FINE and cancels.
+* ----------------------------------------------------------------------------
+* Preamplifier
+* ----------------------------------------------------------------------------
+* one unit copy, 2.5 uA
+XMPTAIL       ptail        VBN          VSS          VSS  sg13_lv_nmos w=1u  l=2u    ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
+* 32u/2u at about 1 uA: gm/ID 25 (gm_id_nmos_tt, L=2), 0.7 mV pair sigma
+* (3.9 mV um). The seen device is shared and both threshold devices conduct
+* at all times, so no gate charge moves when REF_SEL changes.
+XMPIN         indrain      seen         ptail        VSS  sg13_lv_nmos w=32u l=2u    ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XMPFINE       finedrain    seenref      ptail        VSS  sg13_lv_nmos w=32u l=2u    ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XMPCOARSE     coarsedrain  seencoarse   ptail        VSS  sg13_lv_nmos w=32u l=2u    ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+
+* drain steering: the idle threshold device is dumped to VDD through a device
+* that holds its drain where the selected one sits
+XMSELN        selb         REF_SEL      VSS          VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XMSELP        selb         REF_SEL      VDD          VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+XMSIN         prep         VDD          indrain      VSS  sg13_lv_nmos w=0.5u l=1u    ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+* dummy: prep carries the same two steering drains as pren, so the
+* StrongARM kick moves both outputs alike
+XMSDUMMY      prep         VSS          VDD          VSS  sg13_lv_nmos w=0.5u l=1u    ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XMSFINE       pren         REF_SEL      finedrain    VSS  sg13_lv_nmos w=0.5u l=1u    ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XMDFINE       VDD          selb         finedrain    VSS  sg13_lv_nmos w=0.5u l=1u    ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XMSCOARSE     pren         selb         coarsedrain  VSS  sg13_lv_nmos w=0.5u l=1u    ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XMDCOARSE     VDD          REF_SEL      coarsedrain  VSS  sg13_lv_nmos w=0.5u l=1u    ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+
+* 360 kohm rhigh loads: gain about 8 at 1 uA, outputs near 0.85 V
+XRLOADP       VDD          prep         VSS          rhigh w=0.5u l=132u b=0
+XRLOADN       VDD          pren         VSS          rhigh w=0.5u l=132u b=0
+
+* second stage: half a unit (1.25 uA), 240 kohm loads, gain about 4. With the
+* latch input capacitors the StrongARM kick dies in about 12 ns, and it stays
+* off the first stage and the filters.
+XMSTAGETAIL   stagetail    VBN          VSS          VSS  sg13_lv_nmos w=1u  l=4u    ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMSTAGEP      latchn       prep         stagetail    VSS  sg13_lv_nmos w=2u  l=0.5u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMSTAGEN      latchp       pren         stagetail    VSS  sg13_lv_nmos w=2u  l=0.5u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XRSTAGEP      VDD          latchp       VSS          rhigh w=0.5u l=88u b=0
+XRSTAGEN      VDD          latchn       VSS          rhigh w=0.5u l=88u b=0
+
+* 40 fF on each latch input. With only gate capacitance on these 240 kohm
+* nodes the StrongARM drains kick the inputs by more than the signal while
+* the pair still steers, and at ff_hot reversed decisions up to 1.8 mV.
+XCLATCHP      latchp       VSS          cap_cmim w=5.2u l=5.2u
+XCLATCHN      latchn       VSS          cap_cmim w=5.2u l=5.2u
 
 * ----------------------------------------------------------------------------
 * Fire timing
 * ----------------------------------------------------------------------------
-XMCKN     clockb  CLK     VSS     VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XMCKP     clockb  CLK     VDD     VDD sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* Replica of one unit's path at the falling edge of CLK: the two CLK buffer
+* inverters, the PULSEB NAND, and the steering driver whose weak 0.15u/1u
+* pull-down turns the SUM switch off, loaded by a switch gate.
+XMRCKN1       rclockb      CLK          VSS          VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMRCKP1       rclockb      CLK          VDD          VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMRCKN2       rclock       rclockb      VSS          VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMRCKP2       rclock       rclockb      VDD          VDD  sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMRNANDN1     rpulseb      rclock       rnand        VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMRNANDN2     rnand        VDD          VSS          VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMRNANDP1     rpulseb      rclock       VDD          VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMRNANDP2     rpulseb      VDD          VDD          VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMRDRVP       rgate        rpulseb      VDD          VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMRDRVN       rgate        rpulseb      VSS          VSS  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMRSWITCH     VSS          rgate        VSS          VSS  sg13_lv_nmos w=1u    l=0.3u  ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
-* CMP_EN is held on the NAND gate while CLK is high. CMP_EN only moves just
-* after a falling edge, so the dynamic node needs no keeper.
-XMENN     CMP_EN  clockb  enable  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-XMENP     CMP_EN  CLK     enable  VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+* margin: two more weak pull-down stages of the same kind, so the margin
+* follows the NMOS corner as the unit gate does
+XMMARGN1      margin1      rgate        VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMMARGP1      margin1      rgate        VDD          VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMMARGN2      margin2      margin1      VSS          VSS  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMMARGP2      margin2      margin1      VDD          VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMMARGL2      VSS          margin2      VSS          VSS  sg13_lv_nmos w=1u    l=0.3u  ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMMARGN3      margin3      margin2      VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMMARGP3      margin3      margin2      VDD          VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMMARGN4      margin4      margin3      VSS          VSS  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMMARGP4      margin4      margin3      VDD          VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMMARGL4      VSS          margin4      VSS          VSS  sg13_lv_nmos w=1u    l=0.3u  ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
-* 60 kohm rhigh into 30 fF, fire 1.5 ns after the falling edge at tt
-XRDELAY   clockb  slow    VSS     rhigh w=0.5u l=22u b=0
-XCDELAY   slow    VSS     cap_cmim w=4.5u l=4.5u
+* delayed clock, rising after the falling edge of CLK
+XMDLYN        delay        margin4      VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMDLYP        delay        margin4      VDD          VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMDLYBN       delayb       delay        VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMDLYBP       delayb       delay        VDD          VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-XMGN1     fireb   enable  gaten   VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
-XMGN2     gaten   slow    VSS     VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
-XMGP1     fireb   enable  VDD     VDD sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XMGP2     fireb   slow    VDD     VDD sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-* drives the tail and four precharge gates, about 25 fF
-XMFIREN   fire    fireb   VSS     VSS sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMFIREP   fire    fireb   VDD     VDD sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+* CMP_EN is taken on the delayed edge, so the latch evaluates from about
+* 1.5 ns after the falling edge of slot 6 until the same point of slot 7,
+* after CMP_OUT has been sampled.
+XMMASTN       CMP_EN       delayb       master       VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMMASTP       CMP_EN       delay        master       VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMMASTIN      masterb      master       VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMMASTIP      masterb      master       VDD          VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMMASTKN      master       masterb      VSS          VSS  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMMASTKP      master       masterb      VDD          VDD  sg13_lv_pmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+XMSLAVN       masterb      delay        slave        VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSLAVP       masterb      delayb       slave        VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSLAVIN      slaveb       slave        VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSLAVIP      slaveb       slave        VDD          VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMSLAVKN      slave        slaveb       VSS          VSS  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSLAVKP      slave        slaveb       VDD          VDD  sg13_lv_pmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* tail and four precharge gates, about 20 fF
+XMFIREN       fire         slave        VSS          VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMFIREP       fire         slave        VDD          VDD  sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 
 * ----------------------------------------------------------------------------
 * StrongARM latch
 * ----------------------------------------------------------------------------
-XMTAIL    tail    fire    VSS     VSS sg13_lv_nmos w=0.5u  l=0.26u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XMTAIL        tail         fire         VSS          VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 
-* 4u/1u: 36 fF of gate keeps the charge moved by a REF_SEL change at 1.4 fC;
-* 2.8 mV sigma (3.9 mV um), which shifts V_TC and V_TF alike and cancels
-XMINP     nodep   input   tail    VSS sg13_lv_nmos w=4u    l=1u    ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XMINN     noden   ref     tail    VSS sg13_lv_nmos w=4u    l=1u    ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+* 4u/0.26u: 5.4 mV pair sigma, 0.2 mV at the input behind both stages
+XMINP         nodep        latchn       tail         VSS  sg13_lv_nmos w=4u    l=0.26u ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+XMINN         noden        latchp       tail         VSS  sg13_lv_nmos w=4u    l=0.26u ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
 
-XMLN1     outn    outp    nodep   VSS sg13_lv_nmos w=2u    l=0.5u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMLN2     outp    outn    noden   VSS sg13_lv_nmos w=2u    l=0.5u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMLP1     outn    outp    VDD     VDD sg13_lv_pmos w=2u    l=0.3u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMLP2     outp    outn    VDD     VDD sg13_lv_pmos w=2u    l=0.3u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMLN1         outn         outp         nodep        VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMLN2         outp         outn         noden        VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMLP1         outn         outp         VDD          VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMLP2         outp         outn         VDD          VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
 * precharge
-XMPRE1    outn    fire    VDD     VDD sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMPRE2    outp    fire    VDD     VDD sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMPRE3    nodep   fire    VDD     VDD sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMPRE4    noden   fire    VDD     VDD sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMPRE1        outn         fire         VDD          VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMPRE2        outp         fire         VDD          VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMPRE3        nodep        fire         VDD          VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMPRE4        noden        fire         VDD          VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 
 * ----------------------------------------------------------------------------
 * SR latch and output
 * ----------------------------------------------------------------------------
-* The latch is set through pmos, which stay off until outn or outp has fallen
-* by a threshold. NAND inputs load outn and outp by the held state and gave
-* about 6 mV of offset.
-XMSETP    q       outn    VDD     VDD sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMSETN    qb      outp    VDD     VDD sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-* minimum keepers, overdriven by the 1u set devices
-XMQN      q       qb      VSS     VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u
-XMQP      q       qb      VDD     VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u
-XMQBN     qb      q       VSS     VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u
-XMQBP     qb      q       VDD     VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+* Each latch output sees one inverter whatever state is held, so the load on
+* outn and outp stays equal. NAND inputs here gave the first circuit 6 mV.
+XMSETN        setq         outn         VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSETP        setq         outn         VDD          VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMRESETN      resetq       outp         VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRESETP      resetq       outp         VDD          VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-XMOUTN    OUT     qb      VSS     VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XMOUTP    OUT     qb      VDD     VDD sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMQSET        qb           setq         VSS          VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMQRESET      q            resetq       VSS          VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* keepers, overdriven by the 0.6u set and reset devices
+XMQN          q            qb           VSS          VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMQP          q            qb           VDD          VDD  sg13_lv_pmos w=0.15u l=0.3u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMQBN         qb           q            VSS          VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMQBP         qb           q            VDD          VDD  sg13_lv_pmos w=0.15u l=0.3u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+XMOUTN        OUT          qb           VSS          VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMOUTP        OUT          qb           VDD          VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
 .ends cdsadc_comparator

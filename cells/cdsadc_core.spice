@@ -34,17 +34,15 @@ XDUMP VCMR DUMP VBN VDD VSS cdsadc_dumpbuf
 * ---------------------------------------------------------------------------
 * References and comparator
 * ---------------------------------------------------------------------------
-XVREF CLK VBN VCMR VTF VTC VDD VSS cdsadc_vref
-XCMP  OUT VTF VTC REF_SEL CLK CMP_EN CMP_OUT VDD VSS cdsadc_comparator
+XVREF VBN VCMR VTF VTC VDD VSS cdsadc_vref
+XCMP  OUT VTF VTC REF_SEL CLK CMP_EN CMP_OUT VBN VDD VSS cdsadc_comparator
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads
 * ---------------------------------------------------------------------------
-* CLK spans the array, vref and comparator. The summing node runs from the
-* array to the capacitor bank and amplifier
+* CLK spans the gates, vref and comparator. SUM and OUT join drawn blocks
+* and the capacitor bank, and their wiring comes with the extracted layouts.
 CW1   CLK VSS  60f
-CW2   SUM  VSS  25f
-CW3   OUT  VSS  40f
 CW4   VBN  VSS  30f
 CW5   VCMR VSS  20f
 CW6   VTF  VSS  10f

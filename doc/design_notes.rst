@@ -201,3 +201,50 @@ The failures below are open. They stand in signoff/pending.
    * - ``wrdata`` stopped a 16 minute run at its end.
      - ngspice has no ``i()`` vector for a current source.
      - The input current is read through a 0 V source in series.
+
+1.7 Layout
+----------
+
+The failures met while cdsadc_refarray and cdsadc_amp were drawn are listed
+below. Each was found by signoff's DRC or LVS on the drawn block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Two PCell runs at once failed with a missing ``/tmp/*_pre.py``.
+     - The kit's PCell library writes its preprocessed code under fixed
+       names in /tmp.
+     - Each PCell run gets its own ``TMPDIR``.
+   * - pSD.b between neighbouring PMOS devices of the array.
+     - Each PMOS PCell draws its own pSD, and neighbours sat under 0.31 um
+       apart.
+     - The script fills those gaps with pSD.
+   * - LU.a in the PMOS row of the array.
+     - n-taps only at the row ends left its middle more than 20 um from a
+       tap.
+     - A third n-tap in the middle, one XMPHIGH copy moved beside it.
+   * - M2.d and M4.d on via stacks.
+     - 0.29 um middle pads are under the 0.144 um2 minimum area.
+     - 0.39 um middle pads, and every track at least 0.6 um long.
+   * - M1.b, M2.b, V1.a and V1.b between stubs of one net.
+     - Stubs 0.14 to 0.3 um apart each got a via, and the vias merged into
+       notches.
+     - Stubs closer than 0.5 um share one via through a Metal1 bar.
+   * - LVS found pnp devices and DRC gave pSD.i, Cnt.f and Act.b in the
+       amplifier.
+     - The n-tap offset of the PMOS row assumed an unmirrored frame, so the
+       strip landed inside the actives.
+     - The same local offset in both rows.
+   * - INP to INN coupling of 11.8 fF in the amplifier.
+     - The two port tracks ran side by side out to the cell edge.
+     - Shorter tracks with INN between bias tracks, 3.4 fF.
+   * - The extracted amplifier shows 0.5 to 0.7 dB more gain than its
+       schematic.
+     - The schematic draws single-finger devices and the layout splits them
+       into fingers, whose diffusion and outer-finger stress differ.
+     - Not changed. The models configuration simulates the extracted
+       amplifier.

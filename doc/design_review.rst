@@ -131,3 +131,105 @@ A second reading of the plan raised the case below. It holds for the plan.
        the slack rows must include these port paths.
      - flow bench (setup and hold slack with port budgets).
      - Not built yet. Listed in signoff/pending under flow_port_budgets.
+
+3. Review of the first circuit
+==============================
+
+The first circuit converted at tt but failed at ss_cold and over the offset
+mismatch run. Its measured runs and a reading of the revised range plan gave
+the findings below. Each is entered with the test or run that covers it and
+its status on the present circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 22 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - R9
+     - high
+     - The coarse decisions read the output about 21 LSB high at tt, so
+       with V_TC 76 LSB below V_TF FINE needed up to 97 counts and about a
+       quarter of all inputs overflowed.
+     - Range plan with the measured overshoot o, S chosen from it, FINE
+       limit 96.
+     - fullscale and linearity print overshoot_lsb, fine_counts_max and
+       coarse_landing_min for every conversion; project rows on the FINE
+       margin; make sweep.
+     - R9_STATUS
+   * - R10
+     - high
+     - The switched-capacitor thresholds did not settle at ss_cold and
+       their switch charge was comparable with the signal, so ZERO reached
+       48.
+     - PMOS and NMOS copies of I_U/4 through rppd to V_CMR, nothing
+       clocked (cdsadc_vref).
+     - zero_counts_min and zero_counts_max of every whole-converter run,
+       project rows on the ZERO margin.
+     - R10_STATUS
+   * - R11
+     - high
+     - About 5 mV systematic and 2.8 mV sigma of comparator offset sent
+       three of ten offset samples to the ZERO limit.
+     - Comparator within 1 mV sigma and 1 mV systematic, ZERO limit 56.
+     - comparator bench (offset_mv) at three corners; offset bench, ten
+       samples at 110 C.
+     - R11_STATUS
+   * - R12
+     - high
+     - A charge just above k S takes one coarse count and lands above V_TF
+       when k S is under 36 LSB, so code 31 never appears.
+     - S at least 45 LSB, FINE limit 96.
+     - make sweep converts charges of 40 to 52 LSB at tt; coarse_landing_min.
+     - R12_STATUS
+   * - R13
+     - medium
+     - About 150 us of whole-circuit simulation at 52 to 87 CPU seconds a
+       microsecond cannot land on a 2-core machine.
+     - 180 CPU minutes for CI, .ic starts, shorter ZERO and FINE, no
+       clocked references.
+     - .ci/run prints its CPU time; README table of simulated time and
+       rate per bench.
+     - R13_STATUS
+   * - R14
+     - high
+     - An RC fire delay moved from 0.85 to 2.2 ns over corners, so the
+       coarse reading depended on where in the slot ripple it fell (o from
+       -26 to +18 LSB).
+     - A 10 ns low-pass on OUT with a matching path on each threshold, and
+       a fire delay from a replica of the unit gate path.
+     - comparator bench (fire_ns) at three corners; overshoot_lsb in every
+       whole-converter run.
+     - R14_STATUS
+   * - R15
+     - low
+     - k spans 0.806 to 1.231 and e reaches 13.3 LSB, and no run covered
+       the resistor corner.
+     - k 0.80 to 1.24 and e 13.3 LSB in the lines of the range plan.
+     - The model's margin grid (not built yet); the crossed-corner runs.
+     - R15_STATUS
+   * - R16
+     - medium
+     - Looser transient options moved the 5 uA code by up to 12 LSB.
+     - Options change only with the code within 1 LSB of a reltol 1e-4 run.
+     - Recorded runs in the README.
+     - R16_STATUS
+   * - R17
+     - high
+     - Decisions near balance stopped the simulator, so two of six
+       currents tried at tt gave no result.
+     - The latch resolves from any input difference down to balance.
+     - comparator bench steps of 1 uV to 10 mV of both signs at three
+       corners; make sweep with no failed run.
+     - R17_STATUS
+   * - R18
+     - medium
+     - The comparator kicked the integrator output by about 45 mV in every
+       FINE count.
+     - Filtered inputs and a preamplifier between OUT and the latch.
+     - comparator bench (kick_mv, kick_ref_mv, settle_lsb); offset bench.
+     - R18_STATUS

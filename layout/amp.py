@@ -57,7 +57,7 @@ NMOS_ROW = [
     dict(name="MT",    l=2,   finger=1, outer="VSS",
          stripes=["VSS", "TAIL", "VSS", "TAIL", "VSS"], gates=["VBN"] * 4),
     # XM1 (INP, GP) and XM2 (INN, D2) interdigitated ABBAABBA
-    dict(name="PAIR",  l=2,   finger=8, outer="TAIL",
+    dict(name="PAIR",  l=3,   finger=6, outer="TAIL",
          stripes=["GP", "TAIL", "D2", "TAIL", "GP", "TAIL", "D2", "TAIL", "GP"],
          gates=["INP", "INN", "INN", "INP", "INP", "INN", "INN", "INP"]),
     # XMNW (VBW diode) beside XMSK (VBP2)
@@ -67,9 +67,9 @@ NMOS_ROW = [
          stripes=["GN", "GP"], gates=["VBN2"]),
     dict(name="MNS2",  l=0.5, finger=4, outer="NS1",
          stripes=["NS1", "VBN2"], gates=["VBN2"]),
-    dict(name="MNS1",  l=2,   finger=3, outer="VSS",
+    dict(name="MNS1",  l=4,   finger=4.5, outer="VSS",
          stripes=["VSS", "NS1"], gates=["NS1"]),
-    dict(name="MNO",   l=2,   finger=6, outer="VSS",
+    dict(name="MNO",   l=4,   finger=9, outer="VSS",
          stripes=["VSS", "OUT", "VSS"], gates=["GN"] * 2),
 ]
 
@@ -96,8 +96,8 @@ PMOS_ROW = [
 # Compensation, in the schematic's order: resistor OUT to Z, MIM top plate Z,
 # bottom plate on the output stage gate.
 COMPENSATION = [("ZP", "GP"), ("ZN", "GN")]
-RESISTOR = dict(w="0.5u", l="30u", b="0")
-RESISTOR_X = 31.0   # turned rppd origin, left head over the PMOS row's left end
+RESISTOR = dict(w="0.5u", l="40u", b="0")
+RESISTOR_X = 41.0   # turned rppd origin, left head over the PMOS row's left end
 CAPACITOR = dict(w="18u", l="18u")
 
 # INN (the summing node) sits between quiet bias tracks, away from INP and

@@ -33,6 +33,9 @@ class Record:
         self.input_steps = []
         self.out_start = 0.7
         self.threshold = 0.711
+        self.coarse_threshold = 0.711 - 46 * LSB
+        self.seen_shift = []
+        self.common_steps = []
         self.last_end = 0.0
 
     def pulse(self, name, start, stop):
@@ -60,7 +63,8 @@ class Record:
             for unit in range(4):
                 self.pulse(f"v(en{unit})", (count - 0.5 / 8) * COUNT, (count + coarse - 0.5 / 8) * COUNT)
             for index in range(coarse):
-                self.step((count + 0.5) * COUNT, 32 * LSB)
+                for slot in range(8):
+                    self.step((count + (slot + 0.25) / 8) * COUNT, 4 * LSB)
                 self.decide(count)
                 count += 1
         self.decide(count + 1)
@@ -97,7 +101,8 @@ class Record:
         rows = [" ".join(["time"] + names)]
         moment = 0.0
         while moment <= self.length:
-            out = self.out_start + sum(volts for at, volts in self.steps if at <= moment)
+            common = sum(volts for at, volts in self.common_steps if at <= moment)
+            out = self.out_start + common + sum(volts for at, volts in self.steps if at <= moment)
             current = 0.0
             for at, amps in self.input_steps:
                 if at <= moment:
@@ -109,7 +114,13 @@ class Record:
                 elif name == "v(xcore.out)":
                     values.append(out)
                 elif name == "v(xcore.vtf)":
-                    values.append(self.threshold)
+                    values.append(self.threshold + common)
+                elif name == "v(xcore.vtc)":
+                    values.append(self.coarse_threshold)
+                elif name == "v(xcore.xcmp.seen)":
+                    values.append(out + sum(volts for start, stop, volts in self.seen_shift if start <= moment < stop))
+                elif name == "v(xcore.xcmp.seencoarse)":
+                    values.append(self.coarse_threshold)
                 elif name == "i(viins)":
                     values.append(-current)
                 else:
@@ -142,6 +153,40 @@ def test_fullscale_known_conversion(tmp_path):
     assert int(lines["coarse_counts"]) == 3
     assert int(lines["fine_counts"]) == 10
     assert float(lines["lsb_mv"]) == pytest.approx(0.5, rel=0.01)
+
+
+@pytest.mark.parametrize("shift_lsb", [9.0, -21.0])
+def test_coarse_overshoot_is_the_reading_error(tmp_path, shift_lsb):
+    # the comparator's view reads shift_lsb above the output during COARSE,
+    # which runs from count 62 to 65
+    record = fullscale_record()
+    record.seen_shift = [(62 * COUNT, 65 * COUNT, shift_lsb * LSB)]
+    path = tmp_path / "conversions.txt"
+    record.write(path)
+    lines = dict(line.split(" = ") for line in conversions.figures("fullscale", conversions.read_table(path), VDD))
+    assert float(lines["overshoot_lsb"]) == pytest.approx(shift_lsb, abs=0.3)
+    assert float(lines["overshoot_lsb_min"]) == pytest.approx(shift_lsb, abs=0.3)
+
+
+def test_no_overshoot_without_a_coarse_count(tmp_path):
+    record = Record(100 * COUNT)
+    record.pulse("v(start)", 10 * COUNT, 100 * COUNT)
+    record.conversion(11, zero=20, coarse=0, fine=30, code=30)
+    path = tmp_path / "conversions.txt"
+    record.write(path)
+    lines = dict(line.split(" = ") for line in conversions.figures("fullscale", conversions.read_table(path), VDD))
+    assert "overshoot_lsb" not in lines and "coarse_landing_min" not in lines
+    assert int(lines["fine_counts_max"]) == 30
+
+
+def test_lsb_ignores_drift_common_to_output_and_threshold(tmp_path):
+    # V_CMR rises 4 mV in steps during ZERO (counts 14 to 34) and carries both
+    record = fullscale_record()
+    record.common_steps = [((16 + 2 * index) * COUNT, 0.4e-3) for index in range(10)]
+    path = tmp_path / "conversions.txt"
+    record.write(path)
+    lines = dict(line.split(" = ") for line in conversions.figures("fullscale", conversions.read_table(path), VDD))
+    assert float(lines["lsb_mv"]) == pytest.approx(LSB * 1e3, rel=0.01)
 
 
 def test_flagged_conversion_gives_no_code(tmp_path):
@@ -229,14 +274,27 @@ def three_conversions(codes, zeros):
 
 
 @pytest.mark.parametrize("zeros", [(12, 20, 25), (25, 20, 12)])
-def test_linearity_error_and_least_zero(tmp_path, zeros):
+def test_linearity_error_and_zero_margins(tmp_path, zeros):
     record = three_conversions((54, 450, 842), zeros)
     path = tmp_path / "conversions.txt"
     record.write(path)
     lines = dict(line.split(" = ") for line in conversions.figures("linearity", conversions.read_table(path), VDD))
     assert float(lines["midscale_error_lsb"]) == pytest.approx(2.0)
     assert int(lines["zero_counts_min"]) == 12
+    assert int(lines["zero_counts_max"]) == 25
     assert int(lines["i2p5_code"]) == 450
+
+
+@pytest.mark.parametrize("codes", [(54, 450, 842), (42, 450, 852)])
+def test_fine_margins_pick_the_extremes(tmp_path, codes):
+    # FINE runs 22, 2 and 10 or 10, 2 and 20 counts; every conversion has a coarse count
+    record = three_conversions(codes, (20, 20, 20))
+    path = tmp_path / "conversions.txt"
+    record.write(path)
+    lines = dict(line.split(" = ") for line in conversions.figures("linearity", conversions.read_table(path), VDD))
+    fines = [code % 32 for code in codes]
+    assert int(lines["fine_counts_max"]) == max(fines)
+    assert int(lines["coarse_landing_min"]) == min(fines)
 
 
 def test_linearity_refuses_input_moving_while_integrating(tmp_path):

@@ -2,16 +2,19 @@
 # ============================================================================
 # convert.py   one transistor-level conversion at typical
 # ============================================================================
-"""Converts one input current (in uA, 0 to 5.7) on the whole circuit at the
-typical corner through the fullscale bench, and prints the code."""
+"""Converts one input current (in uA, 0 to twice full scale) on the whole
+circuit at the typical corner through the fullscale bench, and prints the
+code and the flags."""
 
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+from sweep import results
+
 ROOT = Path(__file__).resolve().parents[1]
-FULL_SCALE_UA = 5.71
+LARGEST_UA = 10.0
 
 
 def parse_current(text):
@@ -22,17 +25,21 @@ def parse_current(text):
     if not match:
         raise ValueError(f"'{text}' is not a current in uA")
     value = float(match[1])
-    if not 0 <= value <= FULL_SCALE_UA:
-        raise ValueError(f"{value} uA lies outside 0 to {FULL_SCALE_UA} uA")
+    if not 0 <= value <= LARGEST_UA:
+        raise ValueError(f"{value} uA lies outside 0 to {LARGEST_UA} uA")
     return value
 
 
-def code_from(output):
-    """The code from signoff's line 'fullscale tt: ..., code=904, ...'."""
-    found = re.findall(r"^fullscale tt\b[^:\n]*:.*?(?<![\w])code=([0-9]+)\b", output, re.M)
+def reading_from(output):
+    """Code, OVR and ZERR of the one run that signoff printed."""
+    found = list(results(output).values())
     if len(found) != 1:
-        raise ValueError(f"the bench printed {len(found)} valid codes")
-    return int(found[0])
+        raise ValueError(f"the bench printed {len(found)} runs")
+    figures = found[0]
+    code = figures.get("code", figures.get("flagged_code"))
+    if code is None or "ovr" not in figures or "zerr" not in figures:
+        raise ValueError("the bench printed no code and flags")
+    return int(code), int(figures["ovr"]), int(figures["zerr"])
 
 
 def main(argv):
@@ -41,15 +48,16 @@ def main(argv):
     except ValueError as error:
         print(f"convert: {error}", file=sys.stderr)
         return 2
-    command = ["signoff", "sim", "signoff/cdsadc.toml", "fullscale", "--corner", "tt", "--at", f"iin_ua={current}"]
+    command = ["signoff", "sim", "signoff/cdsadc.toml", "fullscale", "--corner", "tt", "--samples", "0",
+               "--at", f"iin_ua={current}"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     try:
-        code = code_from(result.stdout)
+        code, ovr, zerr = reading_from(result.stdout)
     except ValueError as error:
         print(result.stdout + result.stderr, file=sys.stderr)
         print(f"convert: {error}", file=sys.stderr)
         return 1
-    print(f"{current} uA -> code {code}")
+    print(f"{current} uA -> code {code}, OVR {ovr}, ZERR {zerr}")
     return 0
 
 

@@ -6,9 +6,9 @@
 .include ../seq_cosim.inc
 
 * ---------------------------------------------------------------------------
-* Supply, ramped from zero through 1 ohm
+* Supply through 1 ohm, from vdd_start
 * ---------------------------------------------------------------------------
-VSUP  vsup 0 pwl(0 0 100n {vdd})
+VSUP  vsup 0 pwl(0 {vdd_start} 100n {vdd})
 RSUP  vsup vdd 1
 
 * ---------------------------------------------------------------------------
@@ -44,6 +44,8 @@ CCTL2 start 0 5f
 * step the input between conversions whatever their length.
 BCOUNT 0 count i = {1u}*(0.5+0.5*tanh((v(valid)-{vdd/2})*40))
 CCOUNT count 0 50f
+* DC path, so that the operating point is not singular
+RCOUNT count 0 1T
 
 * ---------------------------------------------------------------------------
 * Core and sequencer

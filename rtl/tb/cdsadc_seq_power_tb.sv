@@ -18,7 +18,7 @@ module cdsadc_seq_power_tb;
   logic       valid, ovr, zerr;
   real        iin_na, vout_lsb;
   real        reset_lsb = -26.3;
-  real        vtc_lsb   = -46.0;
+  real        vtc_lsb   = -78.0;
   string      vcd_file;
 
   cdsadc_seq dut (

@@ -42,7 +42,7 @@ module seq_tb;
     if (!$value$plusargs("iin_na=%f", iin_na))           iin_na = 2500.0;
     if (!$value$plusargs("iin_next_na=%f", iin_next_na)) iin_next_na = iin_na;
     if (!$value$plusargs("reset_lsb=%f", reset_lsb))     reset_lsb = -26.3;
-    if (!$value$plusargs("vtc_lsb=%f", vtc_lsb))         vtc_lsb = -46.0;
+    if (!$value$plusargs("vtc_lsb=%f", vtc_lsb))         vtc_lsb = -78.0;
     if (!$value$plusargs("conversions=%d", conversions)) conversions = 1;
     if (!$value$plusargs("abort_count=%d", abort_count)) abort_count = 0;
     if (!$value$plusargs("max_counts=%d", max_counts))   max_counts = 1000;

@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+# ============================================================================
+# sweep.py   transistor-level conversions over every coarse residue
+# ============================================================================
+"""Converts at the typical corner, one fullscale-bench run per current and
+the runs in parallel, a set of currents whose charges step through every
+coarse residue, with zero, full scale and two over-range currents. Prints
+code, flags and phase counts for each, and exits non-zero when any run gives
+no result or an in-range current is flagged."""
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LSB_PER_UA = 179.2
+FULL_SCALE_UA = 5.0
+IN_RANGE_UA = 1023 / LSB_PER_UA
+
+# ---------------------------------------------------------------------------
+# Current set
+# ---------------------------------------------------------------------------
+# Charges 448 to 478 LSB step through a whole coarse count in 2 LSB, and the
+# small charges straddle the one-coarse-count boundary of the range plan.
+RESIDUE_CHARGES = range(448, 480, 2)
+BOUNDARY_CHARGES = (40, 44, 48, 52)
+OVER_RANGE_UA = (6.5, 10.0)
+
+
+def currents():
+    chosen = [0.0, FULL_SCALE_UA, *OVER_RANGE_UA]
+    chosen += [round(charge / LSB_PER_UA, 6) for charge in (*BOUNDARY_CHARGES, *RESIDUE_CHARGES)]
+    return sorted(set(chosen))
+
+
+# ---------------------------------------------------------------------------
+# Reading signoff's lines
+# ---------------------------------------------------------------------------
+LINE = re.compile(r"^fullscale tt iin_ua=([0-9.eE+-]+)\s*:(.*)$")
+
+
+def results(output):
+    """Figures of each run, keyed by current, from 'fullscale tt iin_ua=X: a=1, b=2'."""
+    found = {}
+    for line in output.splitlines():
+        match = LINE.match(line.strip())
+        if not match:
+            continue
+        figures = {}
+        for item in match[2].split(","):
+            name, _, value = item.strip().partition("=")
+            if name and value:
+                figures[name] = value
+        found[float(match[1])] = figures
+    return found
+
+
+def row(current, figures):
+    """One printed row, and whether the run counts as failed."""
+    code = figures.get("code", figures.get("flagged_code"))
+    if code is None:
+        return f"{current:8.6f}  no result", True
+    ovr, zerr = int(figures.get("ovr", -1)), int(figures.get("zerr", -1))
+    flagged = "code" not in figures
+    wrong = (current <= IN_RANGE_UA and flagged) or (current > IN_RANGE_UA and not (ovr == 1 and int(code) == 1023))
+    text = (f"{current:8.6f}  {int(code):5d}  {ovr:3d}  {zerr:4d}  {figures.get('zero_counts', '-'):>5}"
+            f"  {figures.get('coarse_counts', '-'):>6}  {figures.get('fine_counts', '-'):>5}"
+            f"  {figures.get('overshoot_lsb', '-'):>9}")
+    return text + ("  wrong" if wrong else ""), wrong
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("-j", "--jobs", type=int, default=8)
+    options = parser.parse_args(argv)
+    chosen = currents()
+    command = ["signoff", "sim", "signoff/cdsadc.toml", "fullscale", "--corner", "tt", "--samples", "0",
+               "-j", str(options.jobs), "--out", "build/sweep",
+               "--at", "iin_ua=" + ",".join(f"{current:g}" for current in chosen)]
+    completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    found = results(completed.stdout)
+    print(" iin_ua    code  ovr  zerr   zero  coarse   fine  overshoot")
+    failures = 0
+    for current in chosen:
+        figures = next((value for key, value in found.items() if abs(key - current) < 1e-6), None)
+        text, failed = row(current, figures or {})
+        failures += failed
+        print(text)
+    print(f"sweep: {len(chosen)} runs, {failures} failed or wrong")
+    if failures:
+        print(completed.stdout[-4000:] + completed.stderr[-2000:], file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
