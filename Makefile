@@ -33,13 +33,13 @@ layout:
 # ---------------------------------------------------------------------------
 # One conversion at typical, CURRENT in uA
 # ---------------------------------------------------------------------------
-convert: rtl
+convert: rtl layout
 	$(PYTHON) tools/convert.py $(CURRENT)
 
 # ---------------------------------------------------------------------------
 # Conversions over every coarse residue at typical, outside CI
 # ---------------------------------------------------------------------------
-sweep: rtl
+sweep: rtl layout
 	$(PYTHON) tools/sweep.py
 
 # ---------------------------------------------------------------------------

@@ -136,6 +136,12 @@ XMLN2         outp         outn         noden        VSS  sg13_lv_nmos w=1u    l
 XMLP1         outn         outp         VDD          VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XMLP2         outp         outn         VDD          VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
+* 10 fF on each latch output slows regeneration to about 0.3 ns, so the
+* simulator resolves it in steps. Without them a whole-converter run at ff_hot
+* stepped 70 ps through a 100 ps regeneration and decided against 290 mV.
+XCOUTP        outp         VSS          cap_cmim w=2.6u l=2.6u
+XCOUTN        outn         VSS          cap_cmim w=2.6u l=2.6u
+
 * precharge
 XMPRE1        outn         fire         VDD          VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 XMPRE2        outp         fire         VDD          VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u

@@ -242,9 +242,76 @@ below. Each was found by signoff's DRC or LVS on the drawn block.
    * - INP to INN coupling of 11.8 fF in the amplifier.
      - The two port tracks ran side by side out to the cell edge.
      - Shorter tracks with INN between bias tracks, 3.4 fF.
-   * - The extracted amplifier shows 0.5 to 0.7 dB more gain than its
+   * - The extracted amplifier showed 0.5 to 0.7 dB more gain than its
        schematic.
-     - The schematic draws single-finger devices and the layout splits them
-       into fingers, whose diffusion and outer-finger stress differ.
-     - Not changed. The models configuration simulates the extracted
-       amplifier.
+     - The schematic wrote wide devices as one finger, and the models give a
+       single 24 um finger a VSG 74 mV higher than the same width in
+       fingers.
+     - The schematic now writes ``ng`` as drawn, and matches the extracted
+       gain.
+
+1.8 Second circuit
+------------------
+
+The failures met while the references, comparator and amplifier were
+reworked for the range plan are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The amplifier's open-loop gain was 59.4 dB at ff_hot against 60 dB.
+     - The input pair's output conductance (5.1 uS against 0.37 uS for the
+       mirror), and at ff_hot GN near 0.23 V, which pushed MIN out of
+       saturation.
+     - Input pair 24u/3u in four fingers, MNO 18u/4u with MNS1 scaled to
+       keep the class-AB current, zero resistor 20.8 kohm. 61.9 dB or more
+       at every corner, extracted.
+   * - Wider single-finger output and mirror devices lowered the gain to 36
+       to 57 dB.
+     - The single-finger model problem above raised VSG instead of lowering
+       it.
+     - Rejected. Devices are written in fingers.
+   * - The comparator read a 1 mV input the wrong way at tt.
+     - The StrongARM kick, about 260 mV common mode on the 360 kohm
+       preamplifier outputs, met unequal drain capacitance (two steering
+       drains on one side), about 11 mV differential.
+     - A dummy steering drain on the other output and a second
+       low-impedance stage ahead of the StrongARM.
+   * - The comparator reversed decisions up to 1.8 mV at ff_hot and stopped
+       the simulator near balance in its own testbench.
+     - The StrongARM inputs hung on 240 kohm with gate capacitance only, so
+       the drain swing coupled back and reversed the input difference while
+       the pair still steered.
+     - 40 fF cap_cmim on each latch input.
+   * - The comparator testbench took 6.5 minutes a corner.
+     - A free-running CLK and a 0.1 ns step limit.
+     - CLK pulses only around each decision, 1 ns step limit.
+   * - At 0.3 and 4.7 uA the codes read 9 and 7 LSB above their charge at
+       tt, with FINE at 0 counts.
+     - The filtered comparator reads the output about 18 LSB low at the
+       coarse decisions (o = -17.6 to -18 at tt, -20.8 at ss_cold), so with
+       S = 46 COARSE took one count too many and landed above V_TF.
+     - S chosen again from the lines of the range plan for o from -26 to
+       -5 LSB: S = 78 (V_CMR less V_TC 52 LSB).
+   * - The decoder's LSB read 0.647 mV at tt where the FINE steps are
+       0.48 mV.
+     - V_CMR was still settling from power-up during ZERO, and the output
+       rose with it.
+     - The LSB is taken against V_TF, which moves with V_CMR.
+   * - A fullscale run started 1 us after the supply ramp read 29 LSB above
+       its charge at ss_cold, with ZERO at 14 counts.
+     - V_CMR, behind its 300 kohm divider and 5 pF of decoupling, had not
+       settled.
+     - The fullscale bench keeps its 2 us start. The other benches start
+       from the operating point.
+   * - The operating point of the whole-converter benches was singular.
+     - The bench's conversion counter node had only a capacitor and a
+       current source.
+     - 1 Tohm from the counter node to ground.
+   * - With ``xtrtol=7`` the fullscale run never started a conversion.
+     - The XSPICE truncation tolerance breaks the d_cosim interface.
+     - Not used. The options stay as before.

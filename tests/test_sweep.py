@@ -29,7 +29,7 @@ def test_set_holds_zero_full_scale_and_two_over_range():
 
 def test_results_read_each_run():
     output = ("fullscale tt iin_ua=2.5: conversion_us=7.1, code=451, ovr=0, zerr=0\n"
-              "fullscale tt iin_ua=10: flagged_conversion_us=9.9, flagged_code=1023, ovr=1, zerr=0\n"
+              "fullscale tt iin_ua=10 tstart=4e-07: flagged_conversion_us=9.9, flagged_code=1023, ovr=1, zerr=0\n"
               "row conversion_time, met on the schematic\n")
     found = sweep.results(output)
     assert found[2.5]["code"] == "451" and found[10.0]["flagged_code"] == "1023"

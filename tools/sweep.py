@@ -23,9 +23,9 @@ IN_RANGE_UA = 1023 / LSB_PER_UA
 # Current set
 # ---------------------------------------------------------------------------
 # Charges 448 to 478 LSB step through a whole coarse count in 2 LSB, and the
-# small charges straddle the one-coarse-count boundary of the range plan.
+# small charges straddle the one-coarse-count boundary (S = 78 LSB).
 RESIDUE_CHARGES = range(448, 480, 2)
-BOUNDARY_CHARGES = (40, 44, 48, 52)
+BOUNDARY_CHARGES = (74, 78, 82, 86)
 OVER_RANGE_UA = (6.5, 10.0)
 
 
@@ -38,22 +38,23 @@ def currents():
 # ---------------------------------------------------------------------------
 # Reading signoff's lines
 # ---------------------------------------------------------------------------
-LINE = re.compile(r"^fullscale tt iin_ua=([0-9.eE+-]+)\s*:(.*)$")
+LINE = re.compile(r"^fullscale tt ([^:]*\biin_ua=([0-9.eE+-]+)[^:]*):(.*)$")
 
 
 def results(output):
-    """Figures of each run, keyed by current, from 'fullscale tt iin_ua=X: a=1, b=2'."""
+    """Figures of each run, keyed by current, from
+    'fullscale tt iin_ua=X tstart=Y: a=1, b=2'."""
     found = {}
     for line in output.splitlines():
         match = LINE.match(line.strip())
         if not match:
             continue
         figures = {}
-        for item in match[2].split(","):
+        for item in match[3].split(","):
             name, _, value = item.strip().partition("=")
             if name and value:
                 figures[name] = value
-        found[float(match[1])] = figures
+        found[float(match[2])] = figures
     return found
 
 
@@ -78,13 +79,15 @@ def main(argv=None):
     chosen = currents()
     command = ["signoff", "sim", "signoff/cdsadc.toml", "fullscale", "--corner", "tt", "--samples", "0",
                "-j", str(options.jobs), "--out", "build/sweep",
-               "--at", "iin_ua=" + ",".join(f"{current:g}" for current in chosen)]
+               "--at", "iin_ua=" + ",".join(f"{current:.6f}" for current in chosen),
+               # from the operating point with the supply up, not from power-up
+               "--at", "vdd_start=1.2", "--at", "tstart=4e-7"]
     completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     found = results(completed.stdout)
     print(" iin_ua    code  ovr  zerr   zero  coarse   fine  overshoot")
     failures = 0
     for current in chosen:
-        figures = next((value for key, value in found.items() if abs(key - current) < 1e-6), None)
+        figures = next((value for key, value in found.items() if abs(key - current) < 1e-5), None)
         text, failed = row(current, figures or {})
         failures += failed
         print(text)
