@@ -69,7 +69,10 @@ XCLATCHN      latchn       VSS          cap_cmim w=5.2u l=5.2u
 * ----------------------------------------------------------------------------
 * Replica of one unit's path at the falling edge of CLK: the two CLK buffer
 * inverters, the PULSEB NAND, and the steering driver whose weak 0.15u/1u
-* pull-down turns the SUM switch off, loaded by a switch gate.
+* pull-down turns the SUM switch off, loaded by 5 fF, about a switch gate.
+* The loads are cmim, because an NMOS gate load with drain, source and bulk
+* on VSS stopped whole-converter runs with "timestep too small" as its gate
+* crossed threshold.
 XMRCKN1       rclockb      CLK          VSS          VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 XMRCKP1       rclockb      CLK          VDD          VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XMRCKN2       rclock       rclockb      VSS          VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
@@ -80,7 +83,7 @@ XMRNANDP1     rpulseb      rclock       VDD          VDD  sg13_lv_pmos w=0.5u  l
 XMRNANDP2     rpulseb      VDD          VDD          VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 XMRDRVP       rgate        rpulseb      VDD          VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 XMRDRVN       rgate        rpulseb      VSS          VSS  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMRSWITCH     VSS          rgate        VSS          VSS  sg13_lv_nmos w=1u    l=0.3u  ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XCRSWITCH     rgate        VSS          cap_cmim w=1.9u l=1.9u
 
 * margin: two more weak pull-down stages of the same kind, so the margin
 * follows the NMOS corner as the unit gate does
@@ -88,12 +91,12 @@ XMMARGN1      margin1      rgate        VSS          VSS  sg13_lv_nmos w=0.3u  l
 XMMARGP1      margin1      rgate        VDD          VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMMARGN2      margin2      margin1      VSS          VSS  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMMARGP2      margin2      margin1      VDD          VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-XMMARGL2      VSS          margin2      VSS          VSS  sg13_lv_nmos w=1u    l=0.3u  ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XCMARGL2      margin2      VSS          cap_cmim w=1.9u l=1.9u
 XMMARGN3      margin3      margin2      VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMMARGP3      margin3      margin2      VDD          VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMMARGN4      margin4      margin3      VSS          VSS  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMMARGP4      margin4      margin3      VDD          VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-XMMARGL4      VSS          margin4      VSS          VSS  sg13_lv_nmos w=1u    l=0.3u  ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XCMARGL4      margin4      VSS          cap_cmim w=1.9u l=1.9u
 
 * delayed clock, rising after the falling edge of CLK
 XMDLYN        delay        margin4      VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

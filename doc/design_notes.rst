@@ -315,3 +315,15 @@ reworked for the range plan are listed below.
    * - With ``xtrtol=7`` the fullscale run never started a conversion.
      - The XSPICE truncation tolerance breaks the d_cosim interface.
      - Not used. The options stay as before.
+   * - Whole-converter runs stop with "timestep too small; timestep =
+       3.125e-22: cause unrecorded" about 1.25 ns after a falling edge of
+       CLK, at the comparator's delayed clock edge (tt at 4.59 and
+       4.69 us, ss_hot_low of the crossed corners).
+     - Not found. A run with the sequencer missing stopped at the same
+       instant with CMP_EN low, so it is no decision near balance. The
+       comparator alone on the same clock ran through. ngspice records no
+       node, as for a non-converging OSDI device.
+     - Open. ``rshunt=1e12`` stopped earlier (1.59 us). A 0.2 ns step limit
+       ran past that instant at the same CPU rate, which shows only that
+       the stop depends on the step sequence. The comparator
+       bench resolves every step at the three corners.

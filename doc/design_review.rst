@@ -160,7 +160,10 @@ its status on the present circuit.
      - fullscale and linearity print overshoot_lsb, fine_counts_max and
        coarse_landing_min for every conversion; project rows on the FINE
        margin; make sweep.
-     - R9_STATUS
+     - Overshoot measured on the schematic with the drawn core: -17.6 to
+       -18.0 LSB at tt (fullscale and linearity runs), -20.8 to -23.2 at
+       ss_cold. S moved to 78 LSB for o from -26 to -5 LSB. Corner figures
+       are in the README.
    * - R10
      - high
      - The switched-capacitor thresholds did not settle at ss_cold and
@@ -170,7 +173,9 @@ its status on the present circuit.
        clocked (cdsadc_vref).
      - zero_counts_min and zero_counts_max of every whole-converter run,
        project rows on the ZERO margin.
-     - R10_STATUS
+     - Built. ZERO ran 26 counts at tt and 27 at ss_cold from power-up
+       (fullscale). Z read 26.0, 27.3 and 26.3 LSB of nominal 0.488 mV at
+       tt, ss_cold and ff_hot in DC runs of the block.
    * - R11
      - high
      - About 5 mV systematic and 2.8 mV sigma of comparator offset sent
@@ -178,14 +183,18 @@ its status on the present circuit.
      - Comparator within 1 mV sigma and 1 mV systematic, ZERO limit 56.
      - comparator bench (offset_mv) at three corners; offset bench, ten
        samples at 110 C.
-     - R11_STATUS
+     - Comparator systematic offset within 0.2 mV at the three corners
+       (comparator bench). Offset sigma not simulated, estimated at 0.95 mV
+       (tt) and 1.3 mV (ff_hot) (pending). Offset bench figures are in the
+       README.
    * - R12
      - high
      - A charge just above k S takes one coarse count and lands above V_TF
        when k S is under 36 LSB, so code 31 never appears.
      - S at least 45 LSB, FINE limit 96.
      - make sweep converts charges of 40 to 52 LSB at tt; coarse_landing_min.
-     - R12_STATUS
+     - S = 78 meets the line. make sweep was not run in this landing
+       (pending).
    * - R13
      - medium
      - About 150 us of whole-circuit simulation at 52 to 87 CPU seconds a
@@ -194,7 +203,9 @@ its status on the present circuit.
        clocked references.
      - .ci/run prints its CPU time; README table of simulated time and
        rate per bench.
-     - R13_STATUS
+     - Not met. Whole-converter runs take 100 to 180 CPU seconds a
+       simulated microsecond with the new comparator and the extracted
+       core, so CI exceeds 180 CPU minutes (figure in the README, pending).
    * - R14
      - high
      - An RC fire delay moved from 0.85 to 2.2 ns over corners, so the
@@ -204,20 +215,23 @@ its status on the present circuit.
        a fire delay from a replica of the unit gate path.
      - comparator bench (fire_ns) at three corners; overshoot_lsb in every
        whole-converter run.
-     - R14_STATUS
+     - Built. fire_ns 1.30, 1.89 and 1.15 ns at tt, ss_cold and ff_hot.
+       The overshoot keeps one sign at every corner run.
    * - R15
      - low
      - k spans 0.806 to 1.231 and e reaches 13.3 LSB, and no run covered
        the resistor corner.
      - k 0.80 to 1.24 and e 13.3 LSB in the lines of the range plan.
      - The model's margin grid (not built yet); the crossed-corner runs.
-     - R15_STATUS
+     - The crossed corners were run once on the block benches (README).
+       The model grid is not built (pending).
    * - R16
      - medium
      - Looser transient options moved the 5 uA code by up to 12 LSB.
      - Options change only with the code within 1 LSB of a reltol 1e-4 run.
      - Recorded runs in the README.
-     - R16_STATUS
+     - No option changed. ``xtrtol=7`` was tried and broke the d_cosim
+       interface (design notes).
    * - R17
      - high
      - Decisions near balance stopped the simulator, so two of six
@@ -225,11 +239,18 @@ its status on the present circuit.
      - The latch resolves from any input difference down to balance.
      - comparator bench steps of 1 uV to 10 mV of both signs at three
        corners; make sweep with no failed run.
-     - R17_STATUS
+     - Open. The comparator bench resolves every step with no stop at the
+       three corners, but whole-converter runs still stopped with "timestep
+       too small" at a comparator clock edge (tt, and ss_hot_low of the
+       crossed corners), and at ff_hot a coarse decision went against
+       0.44 V. Latch-output loads were added, and the CI run shows whether
+       they suffice (pending).
    * - R18
      - medium
      - The comparator kicked the integrator output by about 45 mV in every
        FINE count.
      - Filtered inputs and a preamplifier between OUT and the latch.
      - comparator bench (kick_mv, kick_ref_mv, settle_lsb); offset bench.
-     - R18_STATUS
+     - Built. kick_mv 0.13, 0.05 and 0.25 mV and settle_lsb 0.18, 0.22
+       and 0.07 at tt, ss_cold and ff_hot (comparator bench); ss_cold misses
+       0.2 LSB (pending).

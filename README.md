@@ -118,7 +118,35 @@ and about 52 alone, against the plan's 25. The longest bench, linearity, took
 Rows that are not met, and parts not built yet, stand in signoff/pending with
 their best figure and the number of attempts.
 
-## 4. Set-up
+## 4. Crossed corners
+
+The block benches were run once, outside CI, at six crossings of supply,
+temperature, process and passives that the three locked corners miss. Each
+run used the committed circuit of 143b6df (extracted amplifier and array,
+the rest schematic), with no mismatch, through a scratch configuration that
+declares only these corners. The crossings are listed below.
+
+| Name | Process | VDD (V) | Temp (C) | res, hbt | cap |
+|---|---|---|---|---|---|
+| ss_hot_low | ss | 1.08 | 110 | wcs | wcs |
+| ff_cold_high | ff | 1.32 | 0 | bcs | bcs |
+| ff_hot_low | ff | 1.08 | 110 | bcs | bcs |
+| ss_cold_high | ss | 1.32 | 0 | wcs | wcs |
+| tt_res_slow_cap_fast | tt | 1.08 | 110 | wcs | bcs |
+| tt_res_fast_cap_slow | tt | 1.32 | 0 | bcs | wcs |
+
+The results are summarised in the following table. Misses stand in
+signoff/pending under keys starting with crossed.
+
+| Bench | Result |
+|---|---|
+| loop, 0 and 110 C | met everywhere, worst 59.5 deg at ff_hot_low, 110 C |
+| dump_loop, 0 and 110 C | phase margin met everywhere (worst 70.2 deg); the 2 mV shift budget is missed at 110 C for the 1.08 V corners (3.63 mV at ss_hot_low) |
+| comparator | fire 0.92 to 2.14 ns; stopped with "timestep too small" at ff_cold_high and tt_res_fast_cap_slow; a 1 mV step decided wrong at ff_cold_high, ff_hot_low and tt_res_slow_cap_fast; offset 1.80 mV at ff_hot_low; settle 0.31 LSB at ss_cold_high |
+| ratio, no mismatch | -0.543 LSB at ff_hot_low and -0.663 LSB at tt_res_slow_cap_fast against 0.5; the rest within -0.14 to 0.14 |
+| fullscale | ss_hot_low stopped with "timestep too small" during COARSE, 45 mV from the threshold; ff_hot_low ended COARSE 143 mV short and raised OVR with FINE at 96; the other four crossings were not run |
+
+## 5. Set-up
 
 The project needs the `signoff` command (the project's sign-off, installed on
 this machine), ngspice 45 with d_cosim and Icarus, Icarus Verilog, Yosys with
@@ -141,7 +169,7 @@ pending list. `.ci/run` installs what it uses, calls `make test` and prints
 its wall and CPU time. `make convert` accepts 0 to 10 uA, so over-range
 inputs show OVR. `make sweep` converts the residue set at tt outside CI.
 
-## 5. Layout of the repository
+## 6. Layout of the repository
 
 The files of the project are listed in the following table.
 
