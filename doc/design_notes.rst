@@ -327,3 +327,9 @@ reworked for the range plan are listed below.
        ran past that instant at the same CPU rate, which shows only that
        the stop depends on the step sequence. The comparator
        bench resolves every step at the three corners.
+   * - The planted Miller fault of the amplifier was not caught.
+     - The amplifier is simulated from its layout, and with capacitors cut to
+       a tenth the layout script left a plate unconnected (singular
+       operating point) or found no riser column.
+     - The circuit fault moved to the dump buffer's Miller capacitor, which
+       stays schematic (dumpbuf_phase_margin 16 to 42 deg when cut).

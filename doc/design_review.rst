@@ -184,9 +184,9 @@ its status on the present circuit.
      - comparator bench (offset_mv) at three corners; offset bench, ten
        samples at 110 C.
      - Comparator systematic offset within 0.2 mV at the three corners
-       (comparator bench). Offset sigma not simulated, estimated at 0.95 mV
-       (tt) and 1.3 mV (ff_hot) (pending). Offset bench figures are in the
-       README.
+       (comparator bench, helper runs). Offset sigma not simulated,
+       estimated at 0.95 mV (tt) and 1.3 mV (ff_hot). The offset bench read
+       0.29 to 1.54 LSB in the six of ten samples that finished (pending).
    * - R12
      - high
      - A charge just above k S takes one coarse count and lands above V_TF
@@ -239,12 +239,14 @@ its status on the present circuit.
      - The latch resolves from any input difference down to balance.
      - comparator bench steps of 1 uV to 10 mV of both signs at three
        corners; make sweep with no failed run.
-     - Open. The comparator bench resolves every step with no stop at the
-       three corners, but whole-converter runs still stopped with "timestep
-       too small" at a comparator clock edge (tt, and ss_hot_low of the
-       crossed corners), and at ff_hot a coarse decision went against
-       0.44 V. Latch-output loads were added, and the CI run shows whether
-       they suffice (pending).
+     - Open. The comparator bench resolved every step at the three corners
+       in the helper runs, but in the CI run at f74c21f it stopped with
+       "timestep too small" at tt and ss_cold, and most whole-converter runs
+       stopped at a comparator decision (linearity at every corner,
+       fullscale at ff_hot, power, four of ten offset samples). MOS gate
+       loads in the fire replica and latch-output loads were changed, which
+       removed the stops at the idle clock edge but not at the decisions
+       (pending).
    * - R18
      - medium
      - The comparator kicked the integrator output by about 45 mV in every

@@ -77,46 +77,72 @@ chosen for the comparator's coarse overshoot, which reads the output 18 to
 
 ## 3. Results
 
-Every figure comes from the schematic (sg13_lv devices with junction areas and
-estimated wire loads, the sequencer in d_cosim). No layout is drawn and the
-Python model is not written yet.
-
 The figures below come from the clean-clone run of `.ci/run` at commit
-3c3c9b8 on this machine (8 cores, 39 minutes wall, 253 CPU minutes), on the
-schematic. The limits are the specification's. Rows marked open stand in
-signoff/pending.
+f74c21f on this machine (8 cores, all busy). cdsadc_refarray and cdsadc_amp
+are simulated from their extracted layouts (capacitance only); every other
+block is its schematic with junction areas and estimated wire loads, and the
+sequencer runs in d_cosim. The limits are the specification's. Rows marked
+open stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| midscale_linearity (LSB) | within 2 | 0.50 | no reading (ZERR, OVR) | no reading (time step) | open |
-| conversion_time (us) | at most 12 | 8.35 | no reading (ZERR, OVR) | 6.70 | open at ss_cold |
-| fullscale_code | 768 to 1022 | 903 | no reading (ZERR, OVR) | 918 | open at ss_cold |
-| fullscale_code_typical | 806 to 986 at tt | 903 | | | met |
-| ratio_error (LSB), 10 samples at tt | within 0.5 | 0.081 to 0.119 | | | met |
-| input_offset (LSB), 10 samples at tt, 110 C | within 2 | -0.37 to 7.65, 3 outside | | | open |
-| power (uW) | at most 400 at tt | 261.6 (134.6 analog, 127.0 sequencer) | | | met |
-| phase_margin (deg), 0 C / 110 C | at least 55 | 70.9 / 67.8 | 74.0 / 71.5 | 67.5 / 65.1 | met |
-| dumpbuf_phase_margin (deg), 0 C / 110 C | at least 55 | 85.3 / 76.4 | 93.6 / 84.3 | 78.8 / 70.5 | met |
+| midscale_linearity (LSB) | within 2 | no reading (simulator stop at 6.94 us) | no reading (stop at 4.14 us) | no reading (stop at 15.29 us) | open |
+| conversion_time (us) | at most 12 | 4.95 | 6.40 | no reading (stop at 6.79 us) | open at ff_hot |
+| fullscale_code | 768 to 1022 | 908 | 904 | no reading | open at ff_hot |
+| fullscale_code_typical | 806 to 986 at tt | 908 | | | met |
+| ratio_error (LSB), 10 samples at tt, extracted array | within 0.5 | -0.058 to 0.071 | | | met |
+| input_offset (LSB), 10 samples at tt, 110 C | within 2 | 0.29 to 1.54 in 6 samples, 4 stopped | | | open |
+| power (uW) | at most 400 at tt | no reading (stop at 1.44 us) | | | open |
+| phase_margin (deg), worst of 0 and 110 C | at least 55 | 65.0 | 65.9 | 62.2 | met |
+| dumpbuf_phase_margin (deg), worst of 0 and 110 C | at least 55 | 76.4 | 84.3 | 70.5 | met |
 | inl, inl_stretch, model_agreement | | | | | open, no model yet |
 | logic_failures, logic_checked, logic_reset | | | | | open, no logic bench yet |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | open, no flow yet |
 
-At ss_cold ZERO reaches
-its limit of 48 counts and FINE its limit of 88, so the converter flags the
-conversion with ZERR and OVR, and the decoder gives no reading from a flagged
-conversion (the flagged full-scale code is 888 in 9.75 us). The linearity run
-at ff_hot stops with "timestep too small" at 10.84 us.
+The project's own rows on the range plan read ZERO 25 (tt) and 27 (ss_cold),
+FINE 12 and 40, and a coarse overshoot of -19.0 and -21.1 LSB in the
+fullscale runs. The comparator bench stopped at tt and ss_cold and read a kick
+of 0.28 mV, a fire instant of 1.26 ns, a systematic offset of 0.002 mV and 2
+wrong near-balance steps at ff_hot.
 
-The planted fault (Miller capacitors of the amplifier cut to a tenth) is
-caught by phase_margin (7.9 deg at ff_hot and 110 C in the run at 67f8de9).
+The drawn blocks pass signoff's DRC and LVS (`signoff run signoff/core.toml`,
+SIGNOFF PASS in the same run). Their own rows are listed below.
 
-The whole-converter runs took about 83 CPU seconds per simulated microsecond
-in that run, with all 8 cores busy (linearity at ss_cold, 27.8 us in 2305 s),
-and about 52 alone, against the plan's 25. The longest bench, linearity, took
-34 minutes at tt and 38 minutes at ss_cold.
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| unit_rout (Mohm), extracted array | at least 10 | 268 | 197 | 64.0 |
+| amp_gain (dB), extracted amplifier | at least 60 | 62.6 | 61.9 | 62.0 |
 
-Rows that are not met, and parts not built yet, stand in signoff/pending with
-their best figure and the number of attempts.
+| Block | Area (um2) | Picture |
+|---|---|---|
+| cdsadc_refarray | 2550.5 | ![cdsadc_refarray](doc/layout_refarray.png) |
+| cdsadc_amp | 5626.4 | ![cdsadc_amp](doc/layout_amp.png) |
+
+Two planted faults stand in the configurations: the dump buffer's Miller
+capacitor cut to a tenth (caught by dumpbuf_phase_margin, 16 to 42 deg in a
+separate run of the patched copy at the three corners) and the reference
+cascode gate drawn without its strap (caught by LVS in the core run). The
+amplifier's Miller fault of the first circuit was dropped, because the
+amplifier is now simulated from its layout and the layout script cannot draw
+the smaller capacitors.
+
+Whole-converter runs in this landing stop with "timestep too small" at some
+comparator decisions (design review R17), so some rows have no reading at
+some corners. The sign-off runs of that CI run took about 272 CPU minutes
+and 37 minutes wall for the models configuration alone, against the budget
+of 180 CPU minutes for the whole of CI, because a whole-converter run now
+takes 100 to 180 CPU seconds a simulated microsecond with eight runs at once
+(extracted core, preamplified comparator). Its fault reruns were stopped, so
+the run printed no total.
+
+`make sweep` was not run for this landing, and the residue set is therefore
+not recorded yet. The earlier single conversions at tt are listed below, each
+from the fullscale deck on the schematic with the extracted core.
+
+| Run | Input (uA) | Code | ZERO | n_c | n_f | o (LSB) |
+|---|---|---|---|---|---|---|
+| fullscale tt, f74c21f CI | 5.0 | 908 | 25 | 28 | 12 | -19.0 |
+| fullscale ss_cold, f74c21f CI | 5.0 | 904 | 27 | 27 | 40 | -21.1 |
 
 ## 4. Crossed corners
 
