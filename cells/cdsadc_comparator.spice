@@ -70,9 +70,9 @@ XCLATCHN      latchn       VSS          cap_cmim w=5.2u l=5.2u
 * Replica of one unit's path at the falling edge of CLK: the two CLK buffer
 * inverters, the PULSEB NAND, and the steering driver whose weak 0.15u/1u
 * pull-down turns the SUM switch off, loaded by 5 fF, about a switch gate.
-* The loads are cmim, because an NMOS gate load with drain, source and bulk
-* on VSS stopped whole-converter runs with "timestep too small" as its gate
-* crossed threshold.
+* The loads are cmim. With NMOS gate loads (drain, source and bulk on VSS)
+* two offset runs stopped with "timestep too small" at this edge and ran
+* through with cmim, but other runs still stop here.
 XMRCKN1       rclockb      CLK          VSS          VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 XMRCKP1       rclockb      CLK          VDD          VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XMRCKN2       rclock       rclockb      VSS          VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u

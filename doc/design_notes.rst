@@ -323,7 +323,10 @@ reworked for the range plan are listed below.
        instant with CMP_EN low, so it is no decision near balance. The
        comparator alone on the same clock ran through. ngspice records no
        node, as for a non-converging OSDI device.
-     - Open. ``rshunt=1e12`` stopped earlier (1.59 us). A 0.2 ns step limit
+     - Open. The replica's MOS gate loads (drain, source and bulk on VSS)
+       were replaced by cmim, which let two reproduced offset runs through,
+       but the next CI run still stopped at this edge in other runs.
+       ``rshunt=1e12`` stopped earlier (1.59 us). A 0.2 ns step limit
        ran past that instant at the same CPU rate, which shows only that
        the stop depends on the step sequence. The comparator
        bench resolves every step at the three corners.

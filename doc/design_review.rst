@@ -243,10 +243,11 @@ its status on the present circuit.
        in the helper runs, but in the CI run at f74c21f it stopped with
        "timestep too small" at tt and ss_cold, and most whole-converter runs
        stopped at a comparator decision (linearity at every corner,
-       fullscale at ff_hot, power, four of ten offset samples). MOS gate
-       loads in the fire replica and latch-output loads were changed, which
-       removed the stops at the idle clock edge but not at the decisions
-       (pending).
+       fullscale at ff_hot, power, four of ten offset samples). Runs also
+       stop at the replica's delayed edge in slots with no decision (offset
+       samples at 110 C). MOS gate loads in the fire replica were replaced
+       by cmim, which let two reproduced cases run through but not the CI
+       runs (pending).
    * - R18
      - medium
      - The comparator kicked the integrator output by about 45 mV in every

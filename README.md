@@ -136,8 +136,8 @@ takes 100 to 180 CPU seconds a simulated microsecond with eight runs at once
 the run printed no total.
 
 `make sweep` was not run for this landing, and the residue set is therefore
-not recorded yet. The earlier single conversions at tt are listed below, each
-from the fullscale deck on the schematic with the extracted core.
+not recorded yet. The full-scale conversions of the same CI run are listed
+below (schematic blocks with the extracted core).
 
 | Run | Input (uA) | Code | ZERO | n_c | n_f | o (LSB) |
 |---|---|---|---|---|---|---|
