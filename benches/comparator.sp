@@ -72,7 +72,10 @@ Xcmp     inp vtf vtc sel clk en cmpout vbn vdd vss cdsadc_comparator
 XMLOADN  loadb  cmpout vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMLOADP  loadb  cmpout vdd    vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-.option method=gear reltol=1e-4
+* ngspice's default chgtol in place of the project's 1e-13: with the looser
+* value the bench stopped with "timestep too small" at one corner or another
+* (design notes 1.9)
+.option method=gear reltol=1e-4 chgtol=1e-14
 .save v(vdd) v(clk) v(inp) v(vtf) v(cmpout) v(xcmp.fire) v(xcmp.seen) v(xcmp.seenref)
 + v(xcmp.prep) v(xcmp.pren)
 

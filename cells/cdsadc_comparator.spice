@@ -111,15 +111,22 @@ XMMASTN       CMP_EN       delayb       master       VSS  sg13_lv_nmos w=0.3u  l
 XMMASTP       CMP_EN       delay        master       VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMMASTIN      masterb      master       VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMMASTIP      masterb      master       VDD          VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMMASTKN      master       masterb      VSS          VSS  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMMASTKP      master       masterb      VDD          VDD  sg13_lv_pmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* clocked feedback, on only while the pass gate is off, so nothing fights the
+* pass gate. Always-on weak keepers here stopped whole-converter runs with
+* "timestep too small" at the delayed edge (doc/design_notes 1.9).
+XMMASTKN      master       masterb      mastkn       VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMMASTKNC     mastkn       delay        VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMMASTKP      master       masterb      mastkp       VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMMASTKPC     mastkp       delayb       VDD          VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 XMSLAVN       masterb      delay        slave        VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSLAVP       masterb      delayb       slave        VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSLAVIN      slaveb       slave        VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSLAVIP      slaveb       slave        VDD          VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMSLAVKN      slave        slaveb       VSS          VSS  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMSLAVKP      slave        slaveb       VDD          VDD  sg13_lv_pmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSLAVKN      slave        slaveb       slavkn       VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSLAVKNC     slavkn       delayb       VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSLAVKP      slave        slaveb       slavkp       VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSLAVKPC     slavkp       delay        VDD          VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * tail and four precharge gates, about 20 fF
 XMFIREN       fire         slave        VSS          VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
@@ -161,13 +168,17 @@ XMSETP        setq         outn         VDD          VDD  sg13_lv_pmos w=0.6u  l
 XMRESETN      resetq       outp         VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMRESETP      resetq       outp         VDD          VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-XMQSET        qb           setq         VSS          VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMQRESET      q            resetq       VSS          VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* keepers, overdriven by the 0.6u set and reset devices
-XMQN          q            qb           VSS          VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMQP          q            qb           VDD          VDD  sg13_lv_pmos w=0.15u l=0.3u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMQBN         qb           q            VSS          VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMQBP         qb           q            VDD          VDD  sg13_lv_pmos w=0.15u l=0.3u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* NOR latch, q = NOR(resetq, qb) and qb = NOR(setq, q): static, no device
+* overdrives another. Ratioed keepers here (0.6u set devices against 0.15u
+* inverters) were the second fight at the decision edge.
+XMQRN         q            resetq       VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMQFN         q            qb           VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMQRP         qrp          resetq       VDD          VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMQFP         q            qb           qrp          VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMQBSN        qb           setq         VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMQBFN        qb           q            VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMQBSP        qbsp         setq         VDD          VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMQBFP        qb           q            qbsp         VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 XMOUTN        OUT          qb           VSS          VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 XMOUTP        OUT          qb           VDD          VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u

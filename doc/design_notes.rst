@@ -336,3 +336,73 @@ reworked for the range plan are listed below.
        operating point) or found no riser column.
      - The circuit fault moved to the dump buffer's Miller capacitor, which
        stays schematic (dumpbuf_phase_margin 16 to 42 deg when cut).
+
+1.9 Simulator stops at the comparator
+-------------------------------------
+
+The "timestep too small" stops of design review R17 were taken apart in
+this session on scratch decks outside the project: the comparator bench at
+tt and ss_cold reduced to one transient, a periodic-clock copy of it
+(CLK every slot, CMP_EN every other slot, 16 input levels 11 uV apart,
+0.6 us each) and the linearity deck at tt cut at 0.9 us. Counts below are
+stopped runs out of runs, on that periodic copy unless said otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Runs stop about 1.3 ns (tt) to 2.7 ns (ss_cold) after a falling
+       edge of CLK, at the replica's delayed edge or while the StrongARM
+       regenerates; "cause unrecorded" in the whole converter, "trouble
+       with node vdd" in the comparator bench.
+     - ``set ngdebug`` prints "non-convergence, node vdd is nan". A copy
+       of the kit's PSP source with a check on its currents and charges,
+       compiled outside the project, showed why: within one Newton step
+       from a sane iterate every comparator node jumped to hundreds of
+       volts and the next to 1e8 V, where the junction model returns NaN.
+       The linear solve at that step is near singular. Every shorter step
+       fails the same way, so the time step shrinks to 1e-21 s. The same
+       source compiled again gave a byte-equal OSDI file, so the kit's
+       binary is not stale; KLU in place of the default solver stopped 13
+       of 16 at ss_cold.
+     - Open (R17); see the two rows below for what was changed and the
+       row after for what was measured.
+   * - Always-on weak keepers in the master-slave latch of the fire path
+       and an SR latch whose 0.6u set devices overdrove 0.15u keepers.
+     - Ratioed fights at the delayed edge: 12 of 16 periodic runs stopped
+       at tt. Without the keepers, or with either pass gate's PMOS
+       removed, none of 8 stopped; wider or longer keepers still stopped
+       (4 of 8).
+     - Clocked feedback, on only while its pass gate is off, and a static
+       NOR latch. 0 of 16 stopped at tt over 1.6 us and the comparator
+       bench at tt runs through, but at ss_cold 15 of 16 periodic runs
+       still stop, now during regeneration.
+   * - The whole converter still stops with the new latches: linearity at
+       tt (8.89 us), and a fullscale run at ff_hot ran through but read
+       COARSE 0 counts and FINE 96 (OVR and ZERR), a wrong coarse decision.
+     - The steps across the delayed edge are about 0.3 ns at
+       ``chgtol=1e-13``, since the charge error of a few-fF node stays
+       under that tolerance, so the Newton steps start far from the
+       answer.
+     - Measured, not adopted (CPU against the R13 budget):
+       ``chgtol=1e-14`` 0 of 16 at ss_cold at 3.3 times the time points,
+       but the fullscale run at ss_cold still stopped (2.74 us) at 336 CPU
+       s per simulated us; ``maxord=1`` (backward Euler) 0 of 16 at 4.5
+       times, and the linearity deck ran past its stop at 2.6 times the
+       CPU; a 0.1 ns step limit 1 of 16 at 2.2 times; ``cshunt`` of 1, 3
+       and 10 fF on every node 6, 0 and 0 of 16, but with 3 fF the
+       whole-converter runs still stopped (linearity at 0.84 us at tt and
+       7.39 us at ff_hot, fullscale at 2.44 us at ff_hot and 7.34 us at tt)
+       and only power ran through; ideal resistors in place of every rppd
+       and rhigh still stopped 16 of 16.
+   * - The comparator bench stopped at ss_cold with the new latches.
+     - As above, inside the bench's 26 transients.
+     - The bench sets ngspice's default ``chgtol=1e-14`` beside its own
+       ``reltol=1e-4``, and then ran through at tt, ss_cold and ff_hot
+       (190 to 225 CPU s a corner against about 130). Backward Euler
+       (``maxord=1``) ran through at ss_cold and ff_hot but stopped at tt
+       (60.8 ns), so it was not kept. The bench is short, so the CPU is
+       affordable there.
