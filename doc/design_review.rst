@@ -239,15 +239,17 @@ its status on the present circuit.
      - The latch resolves from any input difference down to balance.
      - comparator bench steps of 1 uV to 10 mV of both signs at three
        corners; make sweep with no failed run.
-     - Open. The comparator bench resolved every step at the three corners
-       in the helper runs, but in the CI run at f74c21f it stopped with
-       "timestep too small" at tt and ss_cold, and most whole-converter runs
-       stopped at a comparator decision (linearity at every corner,
-       fullscale at ff_hot, power, four of ten offset samples). Runs also
-       stop at the replica's delayed edge in slots with no decision (offset
-       samples at 110 C). MOS gate loads in the fire replica were replaced
-       by cmim, which let two reproduced cases run through but not the CI
-       runs (pending).
+     - Open. The stop is a Newton step that runs away from a sane iterate
+       (node voltages of 1e8 V, then NaN in the junction model), found with
+       ``set ngdebug`` and a checked copy of the kit's PSP source compiled
+       outside the project (design notes 1.9). The master-slave latch of
+       the fire path and the SR latch no longer fight weak keepers, and
+       the comparator bench uses the default ``chgtol=1e-14``; it then ran
+       through at the three corners in scratch runs. The whole-converter
+       runs still stop at this edge; the options that cure it on the
+       comparator (backward Euler, ``chgtol=1e-14``, a 0.1 ns step limit)
+       cost 2.2 to 4.5 times the CPU against the R13 budget, and node
+       capacitance of 3 fF did not cure the converter (pending).
    * - R18
      - medium
      - The comparator kicked the integrator output by about 45 mV in every

@@ -78,32 +78,44 @@ chosen for the comparator's coarse overshoot, which reads the output 18 to
 ## 3. Results
 
 The figures below come from the clean-clone run of `.ci/run` at commit
-f74c21f on this machine (8 cores, all busy). cdsadc_refarray and cdsadc_amp
+c1108e1 on this machine (8 cores, all busy). cdsadc_refarray and cdsadc_amp
 are simulated from their extracted layouts (capacitance only); every other
 block is its schematic with junction areas and estimated wire loads, and the
 sequencer runs in d_cosim. The limits are the specification's. Rows marked
-open stand in signoff/pending.
+open stand in signoff/pending. That run ended SIGNOFF FAIL only because the
+pending list still named the run before it; the list now follows this run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| midscale_linearity (LSB) | within 2 | no reading (simulator stop at 6.94 us) | no reading (stop at 4.14 us) | no reading (stop at 15.29 us) | open |
-| conversion_time (us) | at most 12 | 4.95 | 6.40 | no reading (stop at 6.79 us) | open at ff_hot |
-| fullscale_code | 768 to 1022 | 908 | 904 | no reading | open at ff_hot |
-| fullscale_code_typical | 806 to 986 at tt | 908 | | | met |
-| ratio_error (LSB), 10 samples at tt, extracted array | within 0.5 | -0.058 to 0.071 | | | met |
-| input_offset (LSB), 10 samples at tt, 110 C | within 2 | 0.29 to 1.54 in 6 samples, 4 stopped | | | open |
-| power (uW) | at most 400 at tt | no reading (stop at 1.44 us) | | | open |
+| midscale_linearity (LSB) | within 2 | no reading (simulator stop at 8.89 us) | no reading (stop at 10.09 us) | no reading (stop at 7.90 us) | open |
+| conversion_time (us) | at most 12 | no reading (stop at 5.14 us) | 6.20 | no reading (OVR and ZERR) | open |
+| fullscale_code | 768 to 1022 | no reading | 901 | no reading (COARSE 0, FINE 96) | open |
+| fullscale_code_typical | 806 to 986 at tt | no reading | | | open |
+| ratio_error (LSB), 10 samples at tt, extracted array | within 0.5 | -0.060 to 0.071 | | | met |
+| input_offset (LSB), 10 samples at tt, 110 C | within 2 | 0.20 to 1.95 in 8 samples, 2 stopped | | | open |
+| power (uW) | at most 400 at tt | no reading (stop at 3.59 us) | | | open |
 | phase_margin (deg), worst of 0 and 110 C | at least 55 | 65.0 | 65.9 | 62.2 | met |
 | dumpbuf_phase_margin (deg), worst of 0 and 110 C | at least 55 | 76.4 | 84.3 | 70.5 | met |
 | inl, inl_stretch, model_agreement | | | | | open, no model yet |
 | logic_failures, logic_checked, logic_reset | | | | | open, no logic bench yet |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | open, no flow yet |
 
-The project's own rows on the range plan read ZERO 25 (tt) and 27 (ss_cold),
-FINE 12 and 40, and a coarse overshoot of -19.0 and -21.1 LSB in the
-fullscale runs. The comparator bench stopped at tt and ss_cold and read a kick
-of 0.28 mV, a fire instant of 1.26 ns, a systematic offset of 0.002 mV and 2
-wrong near-balance steps at ff_hot.
+The project's own rows on the range plan read ZERO 26, FINE 37 and a coarse
+overshoot of -21.2 LSB in the fullscale run at ss_cold; at ff_hot the first
+coarse decision read the wrong way (COARSE 0 counts, FINE to its limit of
+96). The offset samples ran ZERO 1 to 19 counts at 110 C, under the 4 of the
+range plan in four samples. The comparator bench now runs through at the
+three corners: kick 0.10 to 0.29 mV, fire 1.27 to 2.37 ns, systematic offset
+-0.004 to 0.019 mV, settle 0.22 LSB at ss_cold against 0.2, and 2 to 3 wrong
+near-balance steps, since the trip point moves 0.1 to 0.2 mV with the
+previous decision.
+
+The master-slave latch of the comparator's fire path and its SR latch were
+redrawn without weak keepers that the pass gates or set devices overdrive,
+and the comparator bench uses ngspice's default charge tolerance. A scratch
+power run with 3 fF on every node ran through and read 271.5 uW at tt (144.5
+analog, 127 logic), within 400; it is not a sign-off figure. The stops of the
+whole-converter runs are taken apart in doc/design_notes.rst 1.9.
 
 The drawn blocks pass signoff's DRC and LVS (`signoff run signoff/core.toml`,
 SIGNOFF PASS in the same run). Their own rows are listed below.
@@ -126,14 +138,13 @@ amplifier's Miller fault of the first circuit was dropped, because the
 amplifier is now simulated from its layout and the layout script cannot draw
 the smaller capacitors.
 
-Whole-converter runs in this landing stop with "timestep too small" at some
-comparator decisions (design review R17), so some rows have no reading at
-some corners. The sign-off runs of that CI run took about 272 CPU minutes
-and 37 minutes wall for the models configuration alone, against the budget
-of 180 CPU minutes for the whole of CI, because a whole-converter run now
-takes 100 to 180 CPU seconds a simulated microsecond with eight runs at once
-(extracted core, preamplified comparator). Its fault reruns were stopped, so
-the run printed no total.
+Whole-converter runs in this landing stop with "timestep too small" at the
+comparator's delayed edge (design review R17), so most rows have no reading.
+The clean-clone run at c1108e1 took 312.6 CPU minutes and 2581 s wall,
+against the budget of 180 CPU minutes for the whole of CI, although most
+whole-converter runs stopped early: a whole-converter run takes 100 to 180
+CPU seconds a simulated microsecond with eight runs at once (extracted core,
+preamplified comparator).
 
 `make sweep` was not run for this landing, and the residue set is therefore
 not recorded yet. The full-scale conversions of the same CI run are listed
@@ -141,8 +152,9 @@ below (schematic blocks with the extracted core).
 
 | Run | Input (uA) | Code | ZERO | n_c | n_f | o (LSB) |
 |---|---|---|---|---|---|---|
+| fullscale ss_cold, c1108e1 CI | 5.0 | 901 | 26 | 27 | 37 | -21.2 |
+| fullscale ff_hot, c1108e1 CI | 5.0 | flagged (OVR, ZERR) | 32 | 0 | 96 | |
 | fullscale tt, f74c21f CI | 5.0 | 908 | 25 | 28 | 12 | -19.0 |
-| fullscale ss_cold, f74c21f CI | 5.0 | 904 | 27 | 27 | 40 | -21.1 |
 
 ## 4. Crossed corners
 
