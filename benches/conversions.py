@@ -8,8 +8,10 @@ the figures of one bench as "name = value" lines."""
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 COUNT_S = 50e-9
 DECISION_DELAY_S = 1.5e-9
@@ -20,14 +22,29 @@ DIGITAL = ["v(vdd)", "v(start)", "v(valid)", "v(int_rst)", "v(in_sel)", "v(cmp_e
 CODE_BITS = [f"v(code{bit})" for bit in range(10)]
 ANALOG = ["v(xcore.out)", "v(xcore.vtf)", "v(xcore.vtc)", "v(xcore.xcmp.seen)",
           "v(xcore.xcmp.seencoarse)", "i(viins)"]
-# GAP runs two counts after the decision that ends COARSE; the output is read
-# 90 ns after it, settled and before the GAP decision fires
-GAP_SAMPLE_DELAY_S = 90e-9
 PULSES_AFTER_DECISION = 4
+SEQUENCER = Path(__file__).resolve().parents[1] / "rtl" / "cdsadc_seq.sv"
 
 
 class DecodeError(Exception):
     pass
+
+
+def sequencer_count(name, path=SEQUENCER):
+    """A count of the sequencer, from its 'localparam int NAME = N;' line."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DecodeError(f"{path}: {error.strerror}") from error
+    match = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
+    if not match:
+        raise DecodeError(f"{path}: no localparam {name}")
+    return int(match[1])
+
+
+# GAP runs GAP_LEN counts after the decision that ends COARSE; the output is
+# read 10 ns before GAP ends, settled and before the GAP decision fires
+GAP_SAMPLE_DELAY_S = sequencer_count("GAP_LEN") * COUNT_S - 10e-9
 
 
 # ---------------------------------------------------------------------------

@@ -203,9 +203,11 @@ its status on the present circuit.
        clocked references.
      - .ci/run prints its CPU time; README table of simulated time and
        rate per bench.
-     - Not met. Whole-converter runs take 100 to 180 CPU seconds a
-       simulated microsecond with the new comparator and the extracted
-       core, so CI exceeds 180 CPU minutes (figure in the README, pending).
+     - Not met. Whole-converter runs take 136 to 209 seconds a simulated
+       microsecond with eight at once (README table, run at c1108e1), and
+       that CI run took 312.6 CPU minutes (354.9 in a second run of the
+       same circuits) although most whole-converter
+       runs stopped early (pending).
    * - R14
      - high
      - An RC fire delay moved from 0.85 to 2.2 ns over corners, so the

@@ -342,3 +342,21 @@ def test_command_line_exit_status(tmp_path):
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode != 0
     assert "no such file" in result.stderr
+
+
+def test_gap_sample_follows_the_sequencer(tmp_path):
+    assert conversions.sequencer_count("GAP_LEN") == 2
+    assert conversions.GAP_SAMPLE_DELAY_S == pytest.approx(90e-9)
+    rtl = tmp_path / "seq.sv"
+    rtl.write_text("  localparam int GAP_LEN        = 3;\n  localparam int FINE_LIMIT = 96;\n")
+    assert conversions.sequencer_count("GAP_LEN", rtl) == 3
+    assert conversions.sequencer_count("FINE_LIMIT", rtl) == 96
+
+
+def test_sequencer_count_missing_or_garbled_fails(tmp_path):
+    rtl = tmp_path / "seq.sv"
+    rtl.write_text("  localparam int GAP_LEN = two;\n")
+    with pytest.raises(conversions.DecodeError):
+        conversions.sequencer_count("GAP_LEN", rtl)
+    with pytest.raises(conversions.DecodeError):
+        conversions.sequencer_count("GAP_LEN", tmp_path / "absent.sv")

@@ -50,3 +50,12 @@ def test_rows_judge_flags_by_range(current, figures, wrong):
 def test_run_without_a_code_fails():
     text, failed = sweep.row(2.5, {"conversion_us": "7.1"})
     assert failed and "no result" in text
+
+
+def test_supply_follows_the_corner(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\nvdd = 1.2\n\n[[corner]]\nname = "ss_cold"\nvdd = 1.08\n')
+    assert sweep.corner_vdd("ss_cold", limits) == 1.08
+    assert sweep.corner_vdd("tt", limits) == 1.2
+    with pytest.raises(KeyError):
+        sweep.corner_vdd("ff_cold", limits)

@@ -12,6 +12,7 @@ import argparse
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,6 +28,15 @@ IN_RANGE_UA = 1023 / LSB_PER_UA
 RESIDUE_CHARGES = range(448, 480, 2)
 BOUNDARY_CHARGES = (74, 78, 82, 86)
 OVER_RANGE_UA = (6.5, 10.0)
+
+
+def corner_vdd(name, limits=ROOT / "signoff" / "cdsadc.limits.toml"):
+    """Supply of a corner of the specification's limits file."""
+    corners = tomllib.loads(Path(limits).read_text())["corner"]
+    for corner in corners:
+        if corner["name"] == name:
+            return float(corner["vdd"])
+    raise KeyError(f"no corner {name} in {limits}")
 
 
 def currents():
@@ -81,7 +91,7 @@ def main(argv=None):
                "-j", str(options.jobs), "--out", "build/sweep",
                "--at", "iin_ua=" + ",".join(f"{current:.6f}" for current in chosen),
                # from the operating point with the supply up, not from power-up
-               "--at", "vdd_start=1.2", "--at", "tstart=4e-7"]
+               "--at", f"vdd_start={corner_vdd('tt')}", "--at", "tstart=4e-7"]
     completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     found = results(completed.stdout)
     print(" iin_ua    code  ovr  zerr   zero  coarse   fine  overshoot")

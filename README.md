@@ -83,7 +83,9 @@ are simulated from their extracted layouts (capacitance only); every other
 block is its schematic with junction areas and estimated wire loads, and the
 sequencer runs in d_cosim. The limits are the specification's. Rows marked
 open stand in signoff/pending. That run ended SIGNOFF FAIL only because the
-pending list still named the run before it; the list now follows this run.
+pending list still named the run before it; with the list written from it, a
+second clean-clone run at ecf094b gave the same figures and ended SIGNOFF
+OPEN (core SIGNOFF PASS), 2952 s wall and 354.9 CPU minutes.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -140,11 +142,25 @@ the smaller capacitors.
 
 Whole-converter runs in this landing stop with "timestep too small" at the
 comparator's delayed edge (design review R17), so most rows have no reading.
-The clean-clone run at c1108e1 took 312.6 CPU minutes and 2581 s wall,
+The clean-clone runs at c1108e1 and ecf094b took 312.6 and 354.9 CPU
+minutes (2581 and 2952 s wall),
 against the budget of 180 CPU minutes for the whole of CI, although most
 whole-converter runs stopped early: a whole-converter run takes 100 to 180
 CPU seconds a simulated microsecond with eight runs at once (extracted core,
-preamplified comparator).
+preamplified comparator). The table below gives each bench's runs in that
+CI run: simulated time up to the conversion's VALID (or the stop), and the
+wall time of each single-threaded ngspice run, taken from the times of its
+deck and log with eight runs at once, so close to its CPU time.
+
+| Bench | Runs | Simulated time per run (us) | Wall time per run (s) | Rate (s per simulated us) |
+|---|---|---|---|---|
+| fullscale | 3 | 8.20 (ss_cold), 10.10 (ff_hot), 5.14 (tt, stopped) | 1445, 1722, 862 | 168 to 176 |
+| linearity | 3 | 8.89 (tt), 10.09 (ss_cold), 7.90 (ff_hot), all stopped | 1439, 1848, 1453 | 162 to 184 |
+| offset, 110 C | 10 | 2.15 to 3.05 in 8 runs; 0.94 and 2.14 stopped | 299 to 637 | 136 to 209 |
+| power | 1 | 3.59 (stopped) | 503 | 140 |
+| ratio, extracted array | 10 | 0.90 | 453 to 534 | about 550 (reltol 1e-4, trtol 1) |
+| comparator | 3 | 26 transients of 217 to 267 ns | 145 to 149 | |
+| loop, dump_loop | 12 | AC analyses | 1 to 46 | |
 
 `make sweep` was not run for this landing, and the residue set is therefore
 not recorded yet. The full-scale conversions of the same CI run are listed
