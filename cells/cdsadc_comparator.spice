@@ -112,8 +112,9 @@ XMMASTP       CMP_EN       delay        master       VDD  sg13_lv_pmos w=0.3u  l
 XMMASTIN      masterb      master       VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMMASTIP      masterb      master       VDD          VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * clocked feedback, on only while the pass gate is off, so nothing fights the
-* pass gate. Always-on weak keepers here stopped whole-converter runs with
-* "timestep too small" at the delayed edge (doc/design_notes 1.9).
+* pass gate. With always-on weak keepers here, 12 of 16 periodic-clock runs of
+* the comparator at tt stopped with "timestep too small" at the delayed edge
+* (doc/design_notes 1.9).
 XMMASTKN      master       masterb      mastkn       VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMMASTKNC     mastkn       delay        VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMMASTKP      master       masterb      mastkp       VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
