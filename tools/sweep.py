@@ -28,6 +28,7 @@ IN_RANGE_UA = 1023 / LSB_PER_UA
 RESIDUE_CHARGES = range(448, 480, 2)
 BOUNDARY_CHARGES = (74, 78, 82, 86)
 OVER_RANGE_UA = (6.5, 10.0)
+CORNER = "tt"
 
 
 def corner_vdd(name, limits=ROOT / "signoff" / "cdsadc.limits.toml"):
@@ -87,11 +88,11 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=8)
     options = parser.parse_args(argv)
     chosen = currents()
-    command = ["signoff", "sim", "signoff/cdsadc.toml", "fullscale", "--corner", "tt", "--samples", "0",
+    command = ["signoff", "sim", "signoff/cdsadc.toml", "fullscale", "--corner", CORNER, "--samples", "0",
                "-j", str(options.jobs), "--out", "build/sweep",
                "--at", "iin_ua=" + ",".join(f"{current:.6f}" for current in chosen),
                # from the operating point with the supply up, not from power-up
-               "--at", f"vdd_start={corner_vdd('tt')}", "--at", "tstart=4e-7"]
+               "--at", f"vdd_start={corner_vdd(CORNER)}", "--at", "tstart=4e-7"]
     completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     found = results(completed.stdout)
     print(" iin_ua    code  ovr  zerr   zero  coarse   fine  overshoot")
