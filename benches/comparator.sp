@@ -15,8 +15,12 @@ XMBIAS   vbn    vbn    vss    vss  sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p
 
 * Slot k ends with a falling edge at 6.25k + 3.125 ns. CLK pulses only in the
 * two slots around each decision, since the comparator ignores other edges
-* and each clock edge costs the run about 30 time points.
+* and each clock edge costs the run about 30 time points, and once in slot 0,
+* during the integrator reset: its delayed edge takes CMP_EN = 0 in, as the
+* running clock does in the converter, and clears a fire that the operating
+* point may have left on.
 Vclock   clocksrc 0    pwl(0 0
++   0.1n 0   0.2n {vdd}   3.125n {vdd}   3.225n 0
 +  53.125n 0  53.225n {vdd}  59.375n {vdd}  59.475n 0
 +  62.5n 0  62.6n {vdd}  65.625n {vdd}  65.725n 0
 + 203.125n 0 203.225n {vdd} 209.375n {vdd} 209.475n 0

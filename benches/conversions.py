@@ -42,9 +42,12 @@ def sequencer_count(name, path=SEQUENCER):
     return int(match[1])
 
 
-# GAP runs GAP_LEN counts after the decision that ends COARSE; the output is
-# read 10 ns before GAP ends, settled and before the GAP decision fires
-GAP_SAMPLE_DELAY_S = sequencer_count("GAP_LEN") * COUNT_S - 10e-9
+def gap_sample_delay_s(path=SEQUENCER):
+    """GAP runs GAP_LEN counts after the decision that ends COARSE; the output
+    is read 10 ns before GAP ends, settled and before the GAP decision fires.
+    Read when a record is decoded, so a missing sequencer fails as a decode
+    error with one line, not at import."""
+    return sequencer_count("GAP_LEN", path) * COUNT_S - 10e-9
 
 
 # ---------------------------------------------------------------------------
@@ -278,7 +281,7 @@ def coarse_overshoot(columns, decision, lsb):
     reading = (sample(time, columns["v(xcore.xcmp.seen)"], decision)
                - sample(time, columns["v(xcore.xcmp.seencoarse)"], decision)
                + sample(time, columns["v(xcore.vtc)"], decision))
-    settled = sample(time, columns["v(xcore.out)"], decision + GAP_SAMPLE_DELAY_S)
+    settled = sample(time, columns["v(xcore.out)"], decision + gap_sample_delay_s())
     return (reading - (settled - PULSES_AFTER_DECISION * lsb)) / lsb
 
 

@@ -68,19 +68,36 @@ XCLATCHN      latchn       VSS          cap_cmim w=5.2u l=5.2u
 * Fire timing
 * ----------------------------------------------------------------------------
 * Replica of one unit's path at the falling edge of CLK: the two CLK buffer
-* inverters, the PULSEB NAND, and the steering driver whose weak 0.15u/1u
+* inverters, the PULSEB gate, and the steering driver whose weak 0.15u/1u
 * pull-down turns the SUM switch off, loaded by 5 fF, about a switch gate.
 * The loads are cmim. With NMOS gate loads (drain, source and bulk on VSS)
 * two offset runs stopped with "timestep too small" at this edge and ran
 * through with cmim, but other runs still stop here.
+*
+* The chain runs only around a decision. While CMP_EN is low and the slave
+* holds 0, chainoff is high, the chain rests as in the high phase of CLK and
+* the master latch stays open. CMP_EN rises just after the falling edge of
+* slot 6 (the sequencer's flops launch on that edge), which starts the chain
+* as that edge would, so the delayed edge still follows the unit's turn-off by
+* the replica and margin. The falling edge of slot 7 takes CMP_EN = 0 in and
+* the chain rests again. The chain toggled every slot before: 11 uA of the
+* comparator's 15 uA, and with its clock held low a 0.9 us converter run took
+* 35 % fewer Newton iterations (design notes 1.10).
 XMRCKN1       rclockb      CLK          VSS          VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 XMRCKP1       rclockb      CLK          VDD          VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XMRCKN2       rclock       rclockb      VSS          VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XMRCKP2       rclock       rclockb      VDD          VDD  sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMRNANDN1     rpulseb      rclock       rnand        VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMRNANDN2     rnand        VDD          VSS          VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMRNANDP1     rpulseb      rclock       VDD          VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-XMRNANDP2     rpulseb      VDD          VDD          VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+* chainoff = NOR(CMP_EN, slaveb): high only while no decision is asked for or held
+XMOFFN1       chainoff     CMP_EN       VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOFFN2       chainoff     slaveb       VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOFFP1       offp         CMP_EN       VDD          VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMOFFP2       chainoff     slaveb       offp         VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* PULSEB gate, NOR(rclock, chainoff): two 1u PMOS in series pull up about as
+* the unit NAND's 0.5u PMOS does at the falling edge
+XMRNORN1      rpulseb      rclock       VSS          VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMRNORN2      rpulseb      chainoff     VSS          VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMRNORP1      rnor         chainoff     VDD          VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMRNORP2      rpulseb      rclock       rnor         VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XMRDRVP       rgate        rpulseb      VDD          VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 XMRDRVN       rgate        rpulseb      VSS          VSS  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCRSWITCH     rgate        VSS          cap_cmim w=1.9u l=1.9u
@@ -120,14 +137,22 @@ XMMASTKNC     mastkn       delay        VSS          VSS  sg13_lv_nmos w=0.3u  l
 XMMASTKP      master       masterb      mastkp       VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMMASTKPC     mastkp       delayb       VDD          VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-XMSLAVN       masterb      delay        slave        VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMSLAVP       masterb      delayb       slave        VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSLAVN       masterb      delay        slave        VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMSLAVP       masterb      delayb       slave        VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMSLAVIN      slaveb       slave        VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSLAVIP      slaveb       slave        VDD          VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMSLAVKN      slave        slaveb       slavkn       VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSLAVKNC     slavkn       delayb       VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSLAVKP      slave        slaveb       slavkp       VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSLAVKPC     slavkp       delay        VDD          VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* 20 fF on each master and slave node, as on the StrongARM outputs. The slave
+* pass gate is 0.6u, since its 20 fF sets the fire delay: with 0.3u the fire
+* came 2.98 ns after the falling edge at ss_cold against 3.1, with 0.6u 2.83.
+XCMASTER      master       VSS          cap_cmim w=3.7u l=3.7u
+XCMASTERB     masterb      VSS          cap_cmim w=3.7u l=3.7u
+XCSLAVE       slave        VSS          cap_cmim w=3.7u l=3.7u
+XCSLAVEB      slaveb       VSS          cap_cmim w=3.7u l=3.7u
 
 * tail and four precharge gates, about 20 fF
 XMFIREN       fire         slave        VSS          VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
@@ -147,11 +172,18 @@ XMLN2         outp         outn         noden        VSS  sg13_lv_nmos w=1u    l
 XMLP1         outn         outp         VDD          VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XMLP2         outp         outn         VDD          VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
-* 10 fF on each latch output slows regeneration to about 0.3 ns, so the
-* simulator resolves it in steps. Without them a whole-converter run at ff_hot
-* stepped 70 ps through a 100 ps regeneration and decided against 290 mV.
-XCOUTP        outp         VSS          cap_cmim w=2.6u l=2.6u
-XCOUTN        outn         VSS          cap_cmim w=2.6u l=2.6u
+* 40 fF on each latch output. A latch's Newton solve turns singular when the
+* step comes near 1.5C/gm of its loop; with a few fF on its nodes that step
+* (5 to 20 ps) lies among the simulator's steps, the iterate ran away to NaN
+* and the run stopped with "timestep too small" (design notes 1.10). With 40
+* fF here, 50 fF on the NOR latch and 20 fF on the master and slave nodes the
+* largest Newton iterate of a 0.9 us converter run fell from over 100 V to 10
+* to 15 V at tt and ff_hot; 150 fF here made decisions at ss_cold too slow
+* for the sampling edge, and 10 fF on the master and slave nodes still ran
+* away at ff_hot. With no cap here a converter run at ff_hot once stepped
+* 70 ps through a 100 ps regeneration and decided against 290 mV.
+XCOUTP        outp         VSS          cap_cmim w=5.2u l=5.2u
+XCOUTN        outn         VSS          cap_cmim w=5.2u l=5.2u
 
 * precharge
 XMPRE1        outn         fire         VDD          VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
@@ -180,6 +212,11 @@ XMQBSN        qb           setq         VSS          VSS  sg13_lv_nmos w=0.3u  l
 XMQBFN        qb           q            VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMQBSP        qbsp         setq         VDD          VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMQBFP        qb           q            qbsp         VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* 50 fF on each NOR latch node, for the same reason as on the StrongARM
+* outputs
+XCQ           q            VSS          cap_cmim w=5.8u l=5.8u
+XCQB          qb           VSS          cap_cmim w=5.8u l=5.8u
 
 XMOUTN        OUT          qb           VSS          VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 XMOUTP        OUT          qb           VDD          VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u

@@ -346,11 +346,12 @@ def test_command_line_exit_status(tmp_path):
 
 def test_gap_sample_follows_the_sequencer(tmp_path):
     assert conversions.sequencer_count("GAP_LEN") == 2
-    assert conversions.GAP_SAMPLE_DELAY_S == pytest.approx(90e-9)
+    assert conversions.gap_sample_delay_s() == pytest.approx(90e-9)
     rtl = tmp_path / "seq.sv"
     rtl.write_text("  localparam int GAP_LEN        = 3;\n  localparam int FINE_LIMIT = 96;\n")
     assert conversions.sequencer_count("GAP_LEN", rtl) == 3
     assert conversions.sequencer_count("FINE_LIMIT", rtl) == 96
+    assert conversions.gap_sample_delay_s(rtl) == pytest.approx(140e-9)
 
 
 def test_sequencer_count_missing_or_garbled_fails(tmp_path):
@@ -360,3 +361,8 @@ def test_sequencer_count_missing_or_garbled_fails(tmp_path):
         conversions.sequencer_count("GAP_LEN", rtl)
     with pytest.raises(conversions.DecodeError):
         conversions.sequencer_count("GAP_LEN", tmp_path / "absent.sv")
+
+
+def test_missing_sequencer_fails_as_decode_error(tmp_path):
+    with pytest.raises(conversions.DecodeError, match="absent.sv"):
+        conversions.gap_sample_delay_s(tmp_path / "absent.sv")

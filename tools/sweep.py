@@ -49,12 +49,12 @@ def currents():
 # ---------------------------------------------------------------------------
 # Reading signoff's lines
 # ---------------------------------------------------------------------------
-LINE = re.compile(r"^fullscale tt ([^:]*\biin_ua=([0-9.eE+-]+)[^:]*):(.*)$")
+LINE = re.compile(rf"^fullscale {re.escape(CORNER)} ([^:]*\biin_ua=([0-9.eE+-]+)[^:]*):(.*)$")
 
 
 def results(output):
     """Figures of each run, keyed by current, from
-    'fullscale tt iin_ua=X tstart=Y: a=1, b=2'."""
+    'fullscale CORNER iin_ua=X tstart=Y: a=1, b=2'."""
     found = {}
     for line in output.splitlines():
         match = LINE.match(line.strip())
