@@ -16,7 +16,9 @@ save v(vdd) v(start) v(valid) v(int_rst) v(in_sel) v(cmp_en) v(en0) v(en1) v(en2
 + v(xcore.xcmp.seencoarse) i(viins) v(count)
 * stop three quarters into the third VALID; linearize pads the rest of the window with zeros
 stop when v(count) > 2.75
-tran 0.25n 33u
+* steps of at most 0.1 ns: with steps up to 0.25 ns a comparator latch's
+* Newton solve still ran away in a fullscale run at ss_cold (design notes 1.10)
+tran 0.25n 33u 0 0.1n
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -9,7 +9,9 @@ IIN   vnom iins 5u
 .control
 save v(valid) i(vsup) v(vdd) v(count)
 stop when v(count) > 0.75
-tran 0.25n 12.5u
+* steps of at most 0.1 ns: with steps up to 0.25 ns a comparator latch's
+* Newton solve still ran away in a fullscale run at ss_cold (design notes 1.10)
+tran 0.25n 12.5u 0 0.1n
 meas tran tvalid when v(count)=0.1 rise=1
 let supply_power = -v(vdd)*i(vsup)
 meas tran analog_w avg supply_power from=0.5u to=$&tvalid
