@@ -172,21 +172,23 @@ XMLN2         outp         outn         noden        VSS  sg13_lv_nmos w=1u    l
 XMLP1         outn         outp         VDD          VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XMLP2         outp         outn         VDD          VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
-* 80 fF on each latch output. A latch's Newton solve turns singular when the
+* 40 fF on each latch output. A latch's Newton solve turns singular when the
 * step comes near 1.5C/gm of its loop; with a few fF on its nodes that step
 * (5 to 20 ps) lies among the simulator's steps, the iterate ran away to NaN
 * and the run stopped with "timestep too small" (design notes 1.10). With 40
 * fF here, 50 fF on the NOR latch and 20 fF on the master and slave nodes the
 * largest Newton iterate of a 0.9 us converter run fell from over 100 V to 10
 * to 15 V at tt and ff_hot, but a fullscale run at ss_cold and an offset run
-* at 110 C still ran away here; 80 fF, with steps of at most 0.1 ns in the
-* converter benches, is what is used now. 150 fF made decisions at ss_cold too
-* slow for the sampling edge (offset 0.797 mV); 80 fF gives 0.144 mV there.
-* 10 fF on the master and slave nodes still ran away at ff_hot. With no cap
-* here a converter run at ff_hot once stepped 70 ps through a 100 ps
-* regeneration and decided against 290 mV.
-XCOUTP        outp         VSS          cap_cmim w=7.3u l=7.3u
-XCOUTN        outn         VSS          cap_cmim w=7.3u l=7.3u
+* at 110 C still ran away here, so the converter benches also limit the step
+* to 0.1 ns. More capacitance here is too slow at ss_cold: with 80 fF every
+* FINE decision at ss_cold came after the sampling edge, so the sequencer
+* read the previous decision (FINE 0 counts in every conversion), and 150 fF
+* left decisions unresolved in the comparator bench. 10 fF on the master and
+* slave nodes still ran away at ff_hot. With no cap here a converter run at
+* ff_hot once stepped 70 ps through a 100 ps regeneration and decided
+* against 290 mV.
+XCOUTP        outp         VSS          cap_cmim w=5.2u l=5.2u
+XCOUTN        outn         VSS          cap_cmim w=5.2u l=5.2u
 
 * precharge
 XMPRE1        outn         fire         VDD          VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
