@@ -181,12 +181,12 @@ XMLP2         outp         outn         VDD          VDD  sg13_lv_pmos w=1u    l
 * to 15 V at tt and ff_hot, but a fullscale run at ss_cold and an offset run
 * at 110 C still ran away here, so the converter benches also limit the step
 * to 0.1 ns. More capacitance here is too slow at ss_cold: with 80 fF every
-* FINE decision at ss_cold came after the sampling edge, so the sequencer
-* read the previous decision (FINE 0 counts in every conversion), and 150 fF
-* left decisions unresolved in the comparator bench. 10 fF on the master and
-* slave nodes still ran away at ff_hot. With no cap here a converter run at
-* ff_hot once stepped 70 ps through a 100 ps regeneration and decided
-* against 290 mV.
+* FINE phase at ss_cold ended at 0 counts, most likely because the decision
+* came after the sampling edge and the sequencer read the previous one, and
+* 150 fF left decisions unresolved in the comparator bench. 10 fF on the
+* master and slave nodes still ran away at ff_hot. With no cap here a
+* converter run at ff_hot once stepped 70 ps through a 100 ps regeneration
+* and decided against 290 mV.
 XCOUTP        outp         VSS          cap_cmim w=5.2u l=5.2u
 XCOUTN        outn         VSS          cap_cmim w=5.2u l=5.2u
 

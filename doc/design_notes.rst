@@ -406,3 +406,124 @@ stopped runs out of runs, on that periodic copy unless said otherwise.
        (``maxord=1``) ran through at ss_cold and ff_hot but stopped at tt
        (60.8 ns), so it was not kept. The bench is short, so the CPU is
        affordable there.
+
+1.10 The cure of the simulator stops
+------------------------------------
+
+The stops of 1.9 were taken up again on scratch copies of the linearity
+deck cut at 0.9 us (tt and ff_hot), outside the project. A second copy of
+the kit's PSP source, compiled outside the project, printed the time and the
+terminal voltages of every Newton iterate beyond 3 V, so the size of the
+worst iterate in a run could be compared between circuits even where the
+run did not stop. Every such iterate in these runs was in the comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Once a step failed, every shorter step failed too, down to
+       1e-21 s.
+     - Read in the public ngspice sources (analysis/dctran.c,
+       maths/ni/niiter.c, osdi/osdiload.c), not in the installed build:
+       after a failed step the next Newton iteration starts from the last
+       iterate of the failed one. The built-in MOS models predict their
+       terminal voltages from past time points at that start; a model
+       compiled through OSDI is evaluated at the last iterate, so a
+       diverged iterate is where every retry starts. Raising the iteration
+       limit (``itl4`` 100, 300 and 1000) stopped at the same instant.
+     - A step must not diverge in the first place (the rows below).
+   * - Iterates of hundreds of volts, in the slave latch's clocked keeper
+       stack and the margin chain, then NaN.
+     - Our reading: a latch's Newton matrix turns singular when the step
+       comes near 1.5C/gm of its loop (gear, second order). With a few fF
+       on a latch node and gm of 0.2 to 2 mS that step is 5 to 20 ps, well
+       inside the range of steps the simulator takes, and the iterate runs
+       away. Iterates of 5 to 15 V that recover come from the fast
+       inverters after each weak stage and from the StrongARM's internal
+       nodes.
+     - Capacitance on every latch loop: 40 fF on each StrongARM output
+       (10 fF before; 80 fF for one CI run, two rows below), 50 fF on each
+       NOR latch node, 20 fF on each master and slave node. In the cut deck
+       the largest iterate fell from 102 V (tt) and 138 V (ff_hot) with the
+       10 fF outputs to 10.4 and 12.7 V;
+       20 fF on the master and slave nodes were needed (10 fF reached
+       1.2 kV at ff_hot); 150 fF on the StrongARM outputs gave 8.6 and
+       14.8 V but left decisions at ss_cold unresolved at the sampling
+       edge (offset 0.797 mV, five wrong steps).
+   * - The clean-clone CI run at 8bf722e (40 fF on the StrongARM outputs,
+       steps up to 0.25 ns) still stopped in three of 17 converter runs:
+       fullscale at ss_cold (2.99 us), offset sample 5 (1.89 us) and power
+       (3.84 us); every linearity run finished.
+     - The printing copy stopped in the fullscale run at ss_cold at the same
+       instant: the StrongARM outputs and the SR latch inputs ran to
+       hundreds of volts within one step.
+     - Cut copies to just past each stop, printing iterates beyond 3 V after
+       0.2 us: fullscale at ss_cold, largest iterate 3.4e10 V (stopped) with
+       40 fF and 0.25 ns, 6.6 V with 80 fF, 4.2 V with a 0.1 ns step limit
+       (40 or 80 fF); offset sample 5 at 110 C, 28 V with 40 fF, 7.4 V with
+       80 fF, and 20 V in 7 time points (against 74) with 40 fF and 0.1 ns.
+       80 fF and steps of at most 0.1 ns in the converter benches
+       (fullscale, linearity, offset, power) were both taken. 80 fF costs
+       little on the comparator bench at ss_cold (offset 0.144 mV against
+       0.035, five wrong steps against four, settle 0.206 against 0.209
+       LSB); the step limit cost 56 % more accepted time points, 28 % more
+       Newton iterations and 19 % more time in the cut deck at tt.
+   * - The clean-clone CI run at e6716ce (80 fF, 0.1 ns) had no simulator
+       stop in any of its 17 converter runs, but at ss_cold FINE read 0
+       counts in every conversion: fullscale 864 for a charge of 911 LSB,
+       linearity 416 and 832 for 456 and 858 LSB, and ZERR at 0.3 uA.
+     - Our reading, not traced in a waveform (CMP_OUT is not saved): the
+       first FINE decision came after the sampling edge, and the sequencer
+       read the last COARSE decision. On the comparator bench at ss_cold
+       the fire comes 2.83 ns after the falling edge, and the decision on
+       its 1 uV step 3.35 ns later with 40 and 80 fF alike, against
+       6.25 ns to the sampling edge; the larger capacitance slows the
+       decisions on larger inputs, which the bench does not time, and in
+       the converter CMP_EN comes later than on the bench.
+     - Back to 40 fF, keeping the 0.1 ns step limit (75fe0c7). The timing
+       margin at ss_cold is small either way (pending).
+   * - The fire came 2.98 ns after the falling edge at ss_cold against the
+       limit of 3.1 ns with those capacitors.
+     - The 20 fF slave node behind a 0.3u pass gate.
+     - A 0.6u pass gate: 2.83 ns.
+   * - The replica and margin chain toggled every slot.
+     - It was clocked by CLK alone. It drew 11 uA of the comparator's
+       15 uA, and in the cut deck at tt, with its clock held low, the run
+       took 35 % fewer Newton iterations and 24 % less time.
+     - The PULSEB gate of the replica is a NOR of the buffered clock and
+       chainoff = NOR(CMP_EN, slaveb): the chain rests as in the high phase
+       of CLK (master latch open) until CMP_EN rises just after the
+       falling edge of slot 6, and rests again once the falling edge of
+       slot 7 has taken CMP_EN = 0 in. The comparator bench then needs a
+       clock edge at its start, as the converter's running clock gives,
+       to clear a fire that the operating point may leave on; without it
+       the preset before the decision under test did not hold (seven
+       wrong steps at tt).
+   * - The ratio bench takes about 500 CPU seconds a sample at reltol 1e-4
+       and chgtol 1e-14.
+     - Measured, not changed: with the project's reltol 1e-3 and
+       chgtol 1e-13 two samples at tt read 0.756 and 0.812 LSB against
+       0.013 and 0.039 LSB with the bench's own options (R16).
+     - None; the bench keeps its options.
+
+Scratch runs with the gated chain and 150 fF on the StrongARM outputs (the
+other capacitors as committed, the slave pass gate still 0.3u; ``signoff
+sim`` of the project's benches, one corner each) gave: fullscale 914 at tt
+in 5.30 us and 940 at ff_hot in 6.60 us, where the previous circuit stopped
+at tt and read its first coarse decision the wrong way at ff_hot; all three
+linearity conversions at tt (codes 54, 456 and 859 for charges of 54.1,
+456.2 and 858.5 LSB, midscale error -0.5 LSB), the first linearity run at tt
+to finish; power 254.9 uW at tt. The committed sizes (8bf722e) were then
+checked with the printing PSP copy in the cut deck (largest iterate 10.4 V
+at tt, 12.7 V at ff_hot) and the comparator bench; the CI run of the
+committed circuit is in the README.
+
+The clean-clone CI run at 75fe0c7 (40 fF on the StrongARM outputs, the
+0.1 ns step limit, the gated chain) had no simulator stop in its 17
+converter runs, and every conversion gave a code: fullscale 915, 913 and 941
+at tt, ss_cold and ff_hot, linearity midscale errors of 0.0, 0.0 and 0.5 LSB,
+input offset 0.091 to 0.52 LSB over ten samples at 110 C with ZERO 11 to 37
+counts, power 252.0 uW (README).

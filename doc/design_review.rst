@@ -160,9 +160,10 @@ its status on the present circuit.
      - fullscale and linearity print overshoot_lsb, fine_counts_max and
        coarse_landing_min for every conversion; project rows on the FINE
        margin; make sweep.
-     - Overshoot measured on the schematic with the drawn core: -17.6 to
-       -18.0 LSB at tt (fullscale and linearity runs), -20.8 to -23.2 at
-       ss_cold. S moved to 78 LSB for o from -26 to -5 LSB. Corner figures
+     - Overshoot measured on the schematic with the drawn core: -18.9 LSB
+       at tt, -21.0 at ss_cold and -17.8 at ff_hot (fullscale runs of the
+       CI run at 75fe0c7). S moved to 78 LSB for o from -26 to -5 LSB.
+       FINE ran at most 55 counts in every CI conversion. Corner figures
        are in the README.
    * - R10
      - high
@@ -186,7 +187,8 @@ its status on the present circuit.
      - Comparator systematic offset within 0.2 mV at the three corners
        (comparator bench, helper runs). Offset sigma not simulated,
        estimated at 0.95 mV (tt) and 1.3 mV (ff_hot). The offset bench read
-       0.29 to 1.54 LSB in the six of ten samples that finished (pending).
+       0.091 to 0.52 LSB in all ten samples, ZERO 11 to 37 counts (CI run
+       at 75fe0c7).
    * - R12
      - high
      - A charge just above k S takes one coarse count and lands above V_TF
@@ -203,11 +205,13 @@ its status on the present circuit.
        clocked references.
      - .ci/run prints its CPU time; README table of simulated time and
        rate per bench.
-     - Not met. Whole-converter runs take 136 to 209 seconds a simulated
-       microsecond with eight at once (README table, run at c1108e1), and
-       that CI run took 312.6 CPU minutes (354.9 in a second run of the
-       same circuits) although most whole-converter
-       runs stopped early (pending).
+     - Not met. The clean-clone run at 75fe0c7, the first with every
+       converter run finished, took 361.1 CPU minutes (2979 s wall).
+       Converter runs take 135 to 226 seconds a simulated microsecond with
+       eight at once (README table); the comparator's replica chain now
+       runs only around a decision (35 % fewer Newton iterations in a cut
+       run with it held), and the 0.1 ns step limit against R17 costs
+       about a fifth more (pending).
    * - R14
      - high
      - An RC fire delay moved from 0.85 to 2.2 ns over corners, so the
@@ -217,8 +221,15 @@ its status on the present circuit.
        a fire delay from a replica of the unit gate path.
      - comparator bench (fire_ns) at three corners; overshoot_lsb in every
        whole-converter run.
-     - Built. fire_ns 1.30, 1.89 and 1.15 ns at tt, ss_cold and ff_hot.
-       The overshoot keeps one sign at every corner run.
+     - Built. fire_ns 1.81, 2.83 and 1.50 ns at tt, ss_cold and ff_hot
+       (CI run at 75fe0c7) against 3.1 ns; the chain now starts from
+       CMP_EN, which follows the falling edge by the sequencer's delay.
+       The overshoot keeps one sign at every corner run. The fire and the
+       decision on the bench's 1 uV step end 5.97, 6.17 and 6.10 ns after
+       the falling edge at tt, ss_cold and ff_hot, against 6.25 ns to the
+       sampling edge (design notes 1.10). At the crossed corner ss_hot_low
+       the fire comes 3.16 ns after the edge, over its 3.1 ns (pending,
+       crossed:comparator).
    * - R15
      - low
      - k spans 0.806 to 1.231 and e reaches 13.3 LSB, and no run covered
@@ -232,8 +243,13 @@ its status on the present circuit.
      - Looser transient options moved the 5 uA code by up to 12 LSB.
      - Options change only with the code within 1 LSB of a reltol 1e-4 run.
      - Recorded runs in the README.
-     - No option changed. ``xtrtol=7`` was tried and broke the d_cosim
-       interface (design notes).
+     - No option was loosened. The converter benches' step limit was
+       tightened from 0.25 to 0.1 ns against the simulator stops (R17);
+       the comparator bench uses ngspice's default chgtol=1e-14. The ratio
+       bench was tried at the project's reltol 1e-3 and chgtol 1e-13 and
+       read 0.756 and 0.812 LSB against 0.013 and 0.039 with its own
+       options in two samples at tt, so it keeps them (design notes 1.10).
+       ``xtrtol=7`` was tried earlier and broke the d_cosim interface.
    * - R17
      - high
      - Decisions near balance stopped the simulator, so two of six
@@ -241,23 +257,27 @@ its status on the present circuit.
      - The latch resolves from any input difference down to balance.
      - comparator bench steps of 1 uV to 10 mV of both signs at three
        corners; make sweep with no failed run.
-     - Open. The stop is a Newton step that runs away from a sane iterate
-       (node voltages of 1e8 V, then NaN in the junction model), found with
-       ``set ngdebug`` and a checked copy of the kit's PSP source compiled
-       outside the project (design notes 1.9). The master-slave latch of
-       the fire path and the SR latch no longer fight weak keepers, and
-       the comparator bench uses the default ``chgtol=1e-14``; it then ran
-       through at the three corners in scratch runs. The whole-converter
-       runs still stop at this edge; the options that cure it on the
-       comparator (backward Euler, ``chgtol=1e-14``, a 0.1 ns step limit)
-       cost 2.2 to 4.5 times the CPU against the R13 budget, and node
-       capacitance of 3 fF did not cure the converter (pending).
+     - Built. The clean-clone CI run at 75fe0c7 had no simulator stop in
+       its 17 converter runs and every conversion gave a code. The stop was
+       a Newton step that ran away from a sane iterate (design notes 1.9).
+       After one diverged step every retry starts from its last iterate,
+       since the kit's PSP runs through OSDI without the built-in models'
+       predictor, so one runaway ends the run (read in the ngspice
+       sources). A latch's Newton solve turns singular at a step near
+       1.5C/gm of its loop; with a few fF on its nodes that step lay among
+       the simulator's steps. Fixes (design notes 1.10): capacitors on
+       every latch loop of the comparator (40 fF on the StrongARM outputs,
+       50 fF on the NOR latch, 20 fF on the master and slave nodes), steps
+       of at most 0.1 ns in the converter benches, and a replica chain that
+       runs only around a decision. The comparator bench still reads 2 to 4
+       wrong near-balance steps (R17's own row, comparator_decisions,
+       pending), and make sweep was not run (pending).
    * - R18
      - medium
      - The comparator kicked the integrator output by about 45 mV in every
        FINE count.
      - Filtered inputs and a preamplifier between OUT and the latch.
      - comparator bench (kick_mv, kick_ref_mv, settle_lsb); offset bench.
-     - Built. kick_mv 0.13, 0.05 and 0.25 mV and settle_lsb 0.18, 0.22
-       and 0.07 at tt, ss_cold and ff_hot (comparator bench); ss_cold misses
-       0.2 LSB (pending).
+     - Built. kick_mv 0.22, 0.12 and 0.34 mV and settle_lsb 0.146, 0.209
+       and 0.112 at tt, ss_cold and ff_hot (comparator bench, CI run at
+       75fe0c7); ss_cold misses 0.2 LSB (pending).

@@ -56,7 +56,7 @@ The analog core (cdsadc_core) has the ports listed in the following table.
 | IN_SEL | in | 1 steers IIN to the summing node, 0 to the dump buffer |
 | INT_RST | in | 1 shorts the integrating capacitor |
 | REF_SEL | in | 0 selects V_TC, 1 selects V_TF |
-| CMP_EN | in | fires the comparator about 1.5 ns after the next falling edge of CLK |
+| CMP_EN | in | raised just after a falling edge of CLK for one slot: the comparator fires 1.5 to 2.8 ns after that edge, and its replica chain runs only then |
 | CMP_OUT | out | 1 when the integrator output is above the selected threshold |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
@@ -78,46 +78,53 @@ chosen for the comparator's coarse overshoot, which reads the output 18 to
 ## 3. Results
 
 The figures below come from the clean-clone run of `.ci/run` at commit
-c1108e1 on this machine (8 cores, all busy). cdsadc_refarray and cdsadc_amp
+75fe0c7 on this machine (8 cores, all busy). cdsadc_refarray and cdsadc_amp
 are simulated from their extracted layouts (capacitance only); every other
 block is its schematic with junction areas and estimated wire loads, and the
 sequencer runs in d_cosim. The limits are the specification's. Rows marked
 open stand in signoff/pending. That run ended SIGNOFF FAIL only because the
-pending list still named the run before it; with the list written from it, a
-second clean-clone run at ecf094b gave the same figures and ended SIGNOFF
-OPEN (core SIGNOFF PASS), 2952 s wall and 354.9 CPU minutes.
+pending list still named rows that it met; the list was then written from
+it (e7f713d), and a second clean-clone run of e7f713d is recorded at the end
+of this section.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| midscale_linearity (LSB) | within 2 | no reading (simulator stop at 8.89 us) | no reading (stop at 10.09 us) | no reading (stop at 7.90 us) | open |
-| conversion_time (us) | at most 12 | no reading (stop at 5.14 us) | 6.20 | no reading (OVR and ZERR) | open |
-| fullscale_code | 768 to 1022 | no reading | 901 | no reading (COARSE 0, FINE 96) | open |
-| fullscale_code_typical | 806 to 986 at tt | no reading | | | open |
-| ratio_error (LSB), 10 samples at tt, extracted array | within 0.5 | -0.060 to 0.071 | | | met |
-| input_offset (LSB), 10 samples at tt, 110 C | within 2 | 0.20 to 1.95 in 8 samples, 2 stopped | | | open |
-| power (uW) | at most 400 at tt | no reading (stop at 3.59 us) | | | open |
+| midscale_linearity (LSB) | within 2 | 0.0 | 0.0 | 0.5 | met |
+| conversion_time (us) | at most 12 | 5.35 | 6.90 | 5.10 | met |
+| fullscale_code | 768 to 1022 | 915 | 913 | 941 | met |
+| fullscale_code_typical | 806 to 986 at tt | 915 | | | met |
+| ratio_error (LSB), 10 samples at tt, extracted array | within 0.5 | -0.055 to 0.086 | | | met |
+| input_offset (LSB), 10 samples at tt, 110 C | within 2 | 0.091 to 0.52 | | | met |
+| power (uW) | at most 400 at tt | 252.0 (125.0 analog, 127.0 logic) | | | met |
 | phase_margin (deg), worst of 0 and 110 C | at least 55 | 65.0 | 65.9 | 62.2 | met |
 | dumpbuf_phase_margin (deg), worst of 0 and 110 C | at least 55 | 76.4 | 84.3 | 70.5 | met |
 | inl, inl_stretch, model_agreement | | | | | open, no model yet |
 | logic_failures, logic_checked, logic_reset | | | | | open, no logic bench yet |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | open, no flow yet |
 
-The project's own rows on the range plan read ZERO 26, FINE 37 and a coarse
-overshoot of -21.2 LSB in the fullscale run at ss_cold; at ff_hot the first
-coarse decision read the wrong way (COARSE 0 counts, FINE to its limit of
-96). The offset samples ran ZERO 1 to 19 counts at 110 C, under the 4 of the
-range plan in four samples. The comparator bench now runs through at the
-three corners: kick 0.10 to 0.29 mV, fire 1.27 to 2.37 ns, systematic offset
--0.004 to 0.019 mV, settle 0.22 LSB at ss_cold against 0.2, and 2 to 3 wrong
-near-balance steps, since the trip point moves 0.1 to 0.2 mV with the
-previous decision.
+Every conversion of the run gave a code; no run stopped. The linearity runs
+converted 0.3, 2.5 and 4.7 uA to 54, 457 and 860 at tt, 54, 456 and 858 at
+ss_cold and 55, 470 and 884 at ff_hot. The project's own rows on the range
+plan are met in every conversion: ZERO 26 to 28 counts in the fullscale and
+linearity runs and 11 to 37 in the offset samples at 110 C (4 to 52), FINE
+at most 55 counts (at most 92) and at least 13 after the coarse phase. The
+coarse overshoot o reads -18.9 LSB at tt, -21.0 at ss_cold and -17.8 at
+ff_hot.
 
-The master-slave latch of the comparator's fire path and its SR latch were
-redrawn without weak keepers that the pass gates or set devices overdrive,
-and the comparator bench uses ngspice's default charge tolerance. A scratch
-power run with 3 fF on every node ran through and read 271.5 uW at tt (144.5
-analog, 127 logic), within 400; it is not a sign-off figure. The stops of the
-whole-converter runs are taken apart in doc/design_notes.rst 1.9.
+The comparator bench reads kick 0.12 to 0.34 mV (at most 2), fire 1.50 to
+2.83 ns after the falling edge (at most 3.1), systematic offset -0.007 to
+0.035 mV (within 1) and settle 0.146, 0.209 and 0.112 LSB at tt, ss_cold
+and ff_hot; ss_cold misses the 0.2 LSB of its row. Steps of 1 to 100 uV
+read 2 to 4 wrong, since the trip point moves 0.1 to 0.2 mV with the
+previous decision (both open).
+
+The whole-converter runs of the earlier landings stopped with "timestep too
+small" (design review R17). The cause and cure are in doc/design_notes.rst
+1.9 and 1.10: a latch's Newton solve turns singular at a step near 1.5C/gm
+of its loop, and the kit's PSP, run through OSDI, restarts a failed step
+from its diverged iterate. The comparator now has capacitors on every latch
+loop, its replica chain runs only around a decision, and the converter
+benches limit the step to 0.1 ns.
 
 The drawn blocks pass signoff's DRC and LVS (`signoff run signoff/core.toml`,
 SIGNOFF PASS in the same run). Their own rows are listed below.
@@ -140,37 +147,38 @@ amplifier's Miller fault of the first circuit was dropped, because the
 amplifier is now simulated from its layout and the layout script cannot draw
 the smaller capacitors.
 
-Whole-converter runs in this landing stop with "timestep too small" at the
-comparator's delayed edge (design review R17), so most rows have no reading.
-The clean-clone runs at c1108e1 and ecf094b took 312.6 and 354.9 CPU
-minutes (2581 and 2952 s wall),
-against the budget of 180 CPU minutes for the whole of CI, although most
-whole-converter runs stopped early: a whole-converter run takes 100 to 180
-CPU seconds a simulated microsecond with eight runs at once (extracted core,
-preamplified comparator). The table below gives each bench's runs in that
-CI run: simulated time up to the conversion's VALID (or the stop), and the
-wall time of each single-threaded ngspice run, taken from the times of its
-deck and log with eight runs at once, so close to its CPU time.
+The clean-clone run at 75fe0c7 took 361.1 CPU minutes (2979 s wall),
+against the budget of 180 CPU minutes for the whole of CI (open, design
+review R13). The table below gives each bench's runs in that run: simulated
+time up to the conversion's VALID, and the wall time of each single-threaded
+ngspice run, taken from the times of its deck and log with eight runs at
+once, so close to its CPU time.
 
 | Bench | Runs | Simulated time per run (us) | Wall time per run (s) | Rate (s per simulated us) |
 |---|---|---|---|---|
-| fullscale | 3 | 8.20 (ss_cold), 10.10 (ff_hot), 5.14 (tt, stopped) | 1445, 1722, 862 | 168 to 176 |
-| linearity | 3 | 8.89 (tt), 10.09 (ss_cold), 7.90 (ff_hot), all stopped | 1439, 1848, 1453 | 162 to 184 |
-| offset, 110 C | 10 | 2.15 to 3.05 in 8 runs; 0.94 and 2.14 stopped | 299 to 637 | 136 to 209 |
-| power | 1 | 3.59 (stopped) | 503 | 140 |
-| ratio, extracted array | 10 | 0.90 | 453 to 534 | about 550 (reltol 1e-4, trtol 1) |
-| comparator | 3 | 26 transients of 217 to 267 ns | 145 to 149 | |
+| fullscale | 3 | 7.39 (tt), 8.94 (ss_cold), 7.14 (ff_hot) | 1096, 1456, 1104 | 148 to 163 |
+| linearity | 3 | 17.54 (tt), 17.59 (ss_cold), 16.34 (ff_hot) | 2676, 2722, 2631 | 153 to 161 |
+| offset, 110 C | 10 | 2.69 to 3.99 | 405 to 778 | 135 to 226 |
+| power | 1 | about 5.7 | 777 | about 136 |
+| ratio, extracted array | 10 | 0.90 | 227 to 400 | about 250 to 450 (reltol 1e-4, trtol 1) |
+| comparator | 3 | 26 transients of 217 to 267 ns | 165 to 215 | |
 | loop, dump_loop | 12 | AC analyses | 1 to 46 | |
 
 `make sweep` was not run for this landing, and the residue set is therefore
-not recorded yet. The full-scale conversions of the same CI run are listed
-below (schematic blocks with the extracted core).
+not recorded yet (open). The full-scale conversions of the same CI run are
+listed below (schematic blocks with the extracted core).
 
-| Run | Input (uA) | Code | ZERO | n_c | n_f | o (LSB) |
-|---|---|---|---|---|---|---|
-| fullscale ss_cold, c1108e1 CI | 5.0 | 901 | 26 | 27 | 37 | -21.2 |
-| fullscale ff_hot, c1108e1 CI | 5.0 | flagged (OVR, ZERR) | 32 | 0 | 96 | |
-| fullscale tt, f74c21f CI | 5.0 | 908 | 25 | 28 | 12 | -19.0 |
+| Run | Input (uA) | Code | Charge (LSB) | ZERO | n_c | n_f | o (LSB) |
+|---|---|---|---|---|---|---|---|
+| fullscale tt, 75fe0c7 CI | 5.0 | 915 | 914.2 | 26 | 28 | 19 | -18.9 |
+| fullscale ss_cold, 75fe0c7 CI | 5.0 | 913 | 910.8 | 28 | 27 | 49 | -21.0 |
+| fullscale ff_hot, 75fe0c7 CI | 5.0 | 941 | 940.5 | 26 | 29 | 13 | -17.8 |
+
+The second clean-clone run, at e7f713d (the pending list written from the
+run above; circuits and benches unchanged), gave the same 22 of 32 rows met
+and ended SIGNOFF OPEN (core SIGNOFF PASS) in 2693 s wall and 309.5 CPU
+minutes; its linearity runs took 2372 to 2450 s. Later commits change
+comments and documents only.
 
 ## 4. Crossed corners
 
@@ -178,7 +186,9 @@ The block benches were run once, outside CI, at six crossings of supply,
 temperature, process and passives that the three locked corners miss. Each
 run used the committed circuit of 143b6df (extracted amplifier and array,
 the rest schematic), with no mismatch, through a scratch configuration that
-declares only these corners. The crossings are listed below.
+declares only these corners; the comparator bench was run again at 75fe0c7
+after this landing's comparator changes. The fullscale crossings were not
+run again. The crossings are listed below.
 
 | Name | Process | VDD (V) | Temp (C) | res, hbt | cap |
 |---|---|---|---|---|---|
@@ -196,9 +206,9 @@ signoff/pending under keys starting with crossed.
 |---|---|
 | loop, 0 and 110 C | met everywhere, worst 59.5 deg at ff_hot_low, 110 C |
 | dump_loop, 0 and 110 C | phase margin met everywhere (worst 70.2 deg); the 2 mV shift budget is missed at 110 C for the 1.08 V corners (3.63 mV at ss_hot_low) |
-| comparator | fire 0.92 to 2.14 ns; stopped with "timestep too small" at ff_cold_high and tt_res_fast_cap_slow; a 1 mV step decided wrong at ff_cold_high, ff_hot_low and tt_res_slow_cap_fast; offset 1.80 mV at ff_hot_low; settle 0.31 LSB at ss_cold_high |
+| comparator, run again at 75fe0c7 | all six crossings ran through (two stopped at 143b6df); fire 1.24 to 3.16 ns, over the 3.1 ns of its row at ss_hot_low, where fire and the decision on the 1 uV step end 6.2 ns after the falling edge; settle 0.275 LSB at ss_cold_high and 0.221 at tt_res_slow_cap_fast against 0.2; 2 to 5 wrong near-balance steps at every crossing; kick 0.11 to 0.38 mV; offset -0.002 to 0.035 mV |
 | ratio, no mismatch | -0.543 LSB at ff_hot_low and -0.663 LSB at tt_res_slow_cap_fast against 0.5; the rest within -0.14 to 0.14 |
-| fullscale | ss_hot_low stopped with "timestep too small" during COARSE, 45 mV from the threshold; ff_hot_low ended COARSE 143 mV short and raised OVR with FINE at 96; the other four crossings were not run |
+| fullscale, at 143b6df only | ss_hot_low stopped with "timestep too small" during COARSE, 45 mV from the threshold; ff_hot_low ended COARSE 143 mV short and raised OVR with FINE at 96; the other four crossings were not run |
 
 ## 5. Set-up
 
