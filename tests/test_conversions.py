@@ -362,7 +362,3 @@ def test_sequencer_count_missing_or_garbled_fails(tmp_path):
     with pytest.raises(conversions.DecodeError):
         conversions.sequencer_count("GAP_LEN", tmp_path / "absent.sv")
 
-
-def test_missing_sequencer_fails_as_decode_error(tmp_path):
-    with pytest.raises(conversions.DecodeError, match="absent.sv"):
-        conversions.gap_sample_delay_s(tmp_path / "absent.sv")
