@@ -5,7 +5,7 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all rtl tables layout convert sweep test pytest signoff pending clean
+.PHONY: all rtl tables layout convert sweep crossings test pytest signoff pending clean
 
 all: rtl
 
@@ -43,9 +43,28 @@ sweep: rtl layout
 	$(PYTHON) tools/sweep.py
 
 # ---------------------------------------------------------------------------
+# Block benches at the six crossings the locked corners miss, outside CI
+# ---------------------------------------------------------------------------
+crossings: rtl layout
+	$(PYTHON) tools/crossings.py
+
+# ---------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow, with its slack and violations
+# ---------------------------------------------------------------------------
+.PHONY: flow
+flow:
+	$(PYTHON) flow/flow.py --out $(BUILD)/flow
+
+# ---------------------------------------------------------------------------
 # Project tests, sign-off and open items
 # ---------------------------------------------------------------------------
-test: rtl pytest signoff pending
+# Every step runs, so the open items print whatever failed before them
+test: rtl
+	status=0; \
+	$(MAKE) pytest || status=1; \
+	$(MAKE) signoff || status=1; \
+	$(MAKE) pending || status=1; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -57,9 +76,11 @@ signoff: rtl layout
 	signoff run signoff/cdsadc.toml || status=1; \
 	exit $$status
 
+# An empty list prints "none"; a missing list fails
 pending:
+	@test -f signoff/pending || { echo "signoff/pending is missing" >&2; exit 1; }
 	@echo "Open items (signoff/pending):"
-	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || echo "none"
 
 clean:
 	rm -rf $(BUILD)

@@ -22,7 +22,8 @@ DIGITAL = ["v(vdd)", "v(start)", "v(valid)", "v(int_rst)", "v(in_sel)", "v(cmp_e
 CODE_BITS = [f"v(code{bit})" for bit in range(10)]
 ANALOG = ["v(xcore.out)", "v(xcore.vtf)", "v(xcore.vtc)", "v(xcore.xcmp.seen)",
           "v(xcore.xcmp.seencoarse)", "i(viins)"]
-PULSES_AFTER_DECISION = 4
+UNITS = 4
+SLOTS = 8
 SEQUENCER = Path(__file__).resolve().parents[1] / "rtl" / "cdsadc_seq.sv"
 
 
@@ -40,6 +41,13 @@ def sequencer_count(name, path=SEQUENCER):
     if not match:
         raise DecodeError(f"{path}: no localparam {name}")
     return int(match[1])
+
+
+def pulses_after_decision(path=SEQUENCER):
+    """Unit pulses of a coarse count that follow its decision: the comparator
+    fires after the falling edge of FIRE_SLOT, and every later slot of the
+    count still carries all four units."""
+    return UNITS * (SLOTS - 1 - sequencer_count("FIRE_SLOT", path))
 
 
 def gap_sample_delay_s(path=SEQUENCER):
@@ -276,13 +284,13 @@ def coarse_overshoot(columns, decision, lsb):
     level, in LSB. The comparator sees the filtered output against the
     filtered V_TC, so its reading referred to the output is seen less
     (seencoarse less V_TC). The true level is the settled output in GAP less the
-    slot-7 pulses that still followed the decision."""
+    pulses that still followed the decision in its count."""
     time = columns["time"]
     reading = (sample(time, columns["v(xcore.xcmp.seen)"], decision)
                - sample(time, columns["v(xcore.xcmp.seencoarse)"], decision)
                + sample(time, columns["v(xcore.vtc)"], decision))
     settled = sample(time, columns["v(xcore.out)"], decision + gap_sample_delay_s())
-    return (reading - (settled - PULSES_AFTER_DECISION * lsb)) / lsb
+    return (reading - (settled - pulses_after_decision() * lsb)) / lsb
 
 
 def input_during(columns, conversion):

@@ -10,6 +10,7 @@
 module cdsadc_seq_channel (
   input  logic       SLOT_CLK,
   input  logic       COUNT_CLK,
+  input  logic       CAPTURE_CLK,
   input  logic       RST_N,
   input  logic [2:0] SLOT,
   input  logic       START,
@@ -35,6 +36,9 @@ module cdsadc_seq_channel (
   localparam int FINE_LIMIT     = 96;
   localparam int CODE_MAX       = 1023;
 
+  // Slot whose falling edge raises CMP_EN; the comparator fires after it
+  localparam int FIRE_SLOT = 5;
+
   typedef enum logic [2:0] {
     IDLE      = 3'd0,
     RESET     = 3'd1,
@@ -47,41 +51,72 @@ module cdsadc_seq_channel (
   } phase_t;
 
   // --------------------------------------------------------------------------
+  // Decision capture
+  // --------------------------------------------------------------------------
+  // CMP_OUT enters this flop only, on the rising edge of slot 7. Every
+  // next-state term below reads the captured bit, so a decision that lands at
+  // the capture edge still gives one reading to the whole state.
+  logic decision;
+
+  always_ff @(posedge CAPTURE_CLK or negedge RST_N) begin
+    if (!RST_N) decision <= 1'b0;
+    else        decision <= CMP_OUT;
+  end
+
+  // START comes from outside the clock domain
+  logic [1:0] start_sync;
+  logic       started;
+
+  always_ff @(posedge COUNT_CLK or negedge RST_N) begin
+    if (!RST_N) start_sync <= '0;
+    else        start_sync <= {start_sync[0], START};
+  end
+
+  assign started = start_sync[1];
+
+  // --------------------------------------------------------------------------
   // Count-rate state
   // --------------------------------------------------------------------------
   phase_t      phase, phase_next;
   logic [6:0]  count, count_next;
   logic [5:0]  coarse_count, coarse_count_next;
+  logic [6:0]  fine_count, fine_count_next;
   logic [1:0]  unit, unit_next;
   logic        reset_long, reset_long_next;
   logic        long_pending, long_pending_next;
   logic        ovr_flag, ovr_flag_next;
   logic        zerr_flag, zerr_flag_next;
-  logic        publish;
-  logic [6:0]  fine_count;
-  logic [10:0] code_sum;
   logic [6:0]  counts_done;
   logic [6:0]  reset_len, reset_len_next;
 
+  // Result of DONE, from registers only
+  logic [10:0] code_sum;
+  logic        over_range;
+  logic        ovr_result;
+  logic        publish;
+
   assign counts_done = count + 7'd1;
   assign reset_len   = reset_long ? 7'(RESET_LONG) : 7'(RESET_SHORT);
+  assign code_sum    = {coarse_count, 5'd0} + {4'd0, fine_count};
+  assign over_range  = code_sum > 11'(CODE_MAX);
+  assign ovr_result  = ovr_flag || over_range;
+  assign publish     = phase == DONE;
 
   always_comb begin
     phase_next        = phase;
     count_next        = counts_done;
     coarse_count_next = coarse_count;
+    fine_count_next   = fine_count;
     unit_next         = unit;
     reset_long_next   = reset_long;
     long_pending_next = long_pending;
     ovr_flag_next     = ovr_flag;
     zerr_flag_next    = zerr_flag;
-    publish           = 1'b0;
-    fine_count        = '0;
 
     case (phase)
       IDLE: begin
         count_next = '0;
-        if (START) begin
+        if (started) begin
           phase_next        = RESET;
           reset_long_next   = long_pending;
           long_pending_next = 1'b0;
@@ -94,81 +129,75 @@ module cdsadc_seq_channel (
         if (counts_done == reset_len) begin
           phase_next = ZERO;
           count_next = '0;
-          if (CMP_OUT) zerr_flag_next = 1'b1;
+          if (decision) zerr_flag_next = 1'b1;
         end
       end
 
       ZERO: begin
-        if (CMP_OUT || counts_done == 7'(ZERO_LIMIT)) begin
+        if (decision || counts_done == 7'(ZERO_LIMIT)) begin
           phase_next = INTEGRATE;
           count_next = '0;
-          if (!CMP_OUT) zerr_flag_next = 1'b1;
+          if (!decision) zerr_flag_next = 1'b1;
         end
       end
 
       INTEGRATE: begin
+        coarse_count_next = '0;
         if (counts_done == 7'(INTEGRATE_LEN)) begin
-          if (CMP_OUT) phase_next = GAP;
-          else         phase_next = COARSE;
-          count_next        = '0;
-          coarse_count_next = '0;
+          if (decision) phase_next = GAP;
+          else          phase_next = COARSE;
+          count_next = '0;
         end
       end
 
       COARSE: begin
         coarse_count_next = coarse_count + 6'd1;
-        if (CMP_OUT || counts_done == 7'(COARSE_LIMIT)) begin
+        if (decision || counts_done == 7'(COARSE_LIMIT)) begin
           phase_next = GAP;
           count_next = '0;
-          if (!CMP_OUT) ovr_flag_next = 1'b1;
+          if (!decision) ovr_flag_next = 1'b1;
         end
       end
 
       GAP: begin
+        fine_count_next = '0;
         if (counts_done == 7'(GAP_LEN)) begin
+          if (decision) phase_next = DONE;
+          else          phase_next = FINE;
           count_next = '0;
-          if (CMP_OUT) begin
-            phase_next = DONE;
-            publish    = 1'b1;
-          end else begin
-            phase_next = FINE;
-          end
         end
       end
 
+      // fine_count follows every FINE count, so the exit needs no load
       FINE: begin
-        if (CMP_OUT || counts_done == 7'(FINE_LIMIT)) begin
+        fine_count_next = counts_done;
+        if (decision || counts_done == 7'(FINE_LIMIT)) begin
           phase_next = DONE;
           count_next = '0;
-          publish    = 1'b1;
-          fine_count = counts_done;
-          if (!CMP_OUT) ovr_flag_next = 1'b1;
+          if (!decision) ovr_flag_next = 1'b1;
         end
       end
 
+      // The sum and its compare had a whole count to settle
       DONE: begin
-        phase_next        = RESET;
+        if (started) phase_next = RESET;
+        else         phase_next = IDLE;
         count_next        = '0;
-        reset_long_next   = long_pending;
-        long_pending_next = 1'b0;
+        reset_long_next   = ovr_result || zerr_flag;
+        long_pending_next = ovr_result || zerr_flag;
         ovr_flag_next     = 1'b0;
         zerr_flag_next    = 1'b0;
       end
     endcase
 
     // A dropped START aborts at this boundary. The capacitor may hold a large
-    // residue then, so the next conversion gets the long reset.
-    if (!START && phase != IDLE) begin
+    // residue then, so the next conversion gets the long reset. RESET has
+    // held it at its reset level, so a RESET cut short passes on only its
+    // own length.
+    if (!started && phase != IDLE && phase != DONE) begin
       phase_next        = IDLE;
       count_next        = '0;
-      publish           = 1'b0;
-      long_pending_next = (phase != DONE) || long_pending;
-    end
-
-    code_sum = {coarse_count_next, 5'd0} + {4'd0, fine_count};
-    if (publish) begin
-      if (code_sum > 11'(CODE_MAX)) ovr_flag_next = 1'b1;
-      long_pending_next = ovr_flag_next || zerr_flag_next;
+      long_pending_next = phase == RESET ? reset_long : 1'b1;
     end
 
     if (phase_next == ZERO || phase_next == FINE)
@@ -182,6 +211,7 @@ module cdsadc_seq_channel (
       phase        <= IDLE;
       count        <= '0;
       coarse_count <= '0;
+      fine_count   <= '0;
       unit         <= '0;
       reset_long   <= 1'b0;
       long_pending <= 1'b0;
@@ -195,6 +225,7 @@ module cdsadc_seq_channel (
       phase        <= phase_next;
       count        <= count_next;
       coarse_count <= coarse_count_next;
+      fine_count   <= fine_count_next;
       unit         <= unit_next;
       reset_long   <= reset_long_next;
       long_pending <= long_pending_next;
@@ -209,14 +240,13 @@ module cdsadc_seq_channel (
   end
 
   // --------------------------------------------------------------------------
-  // Result registers, clocked only on the boundary that publishes
+  // Result registers, clocked only on the boundary that ends DONE
   // --------------------------------------------------------------------------
   logic publish_open;
   logic result_clk;
 
   always_latch begin
-    if (!RST_N)          publish_open = 1'b0;
-    else if (!COUNT_CLK) publish_open = publish;
+    if (!COUNT_CLK) publish_open = publish;
   end
 
   assign result_clk = COUNT_CLK & publish_open;
@@ -227,21 +257,23 @@ module cdsadc_seq_channel (
       OVR  <= 1'b0;
       ZERR <= 1'b0;
     end else begin
-      CODE <= code_sum > 11'(CODE_MAX) ? 10'(CODE_MAX) : code_sum[9:0];
-      OVR  <= ovr_flag_next;
-      ZERR <= zerr_flag_next;
+      CODE <= over_range ? 10'(CODE_MAX) : code_sum[9:0];
+      OVR  <= ovr_result;
+      ZERR <= zerr_flag;
     end
   end
 
   // --------------------------------------------------------------------------
   // Slot-rate outputs
   // --------------------------------------------------------------------------
+  // Every RESET count decides, so the comparator's output latch holds a real
+  // reading before the one at the end of RESET that counts.
   logic       deciding;
   logic [3:0] en_next;
 
   always_comb begin
     case (phase)
-      RESET:     deciding = counts_done == reset_len;
+      RESET:     deciding = 1'b1;
       ZERO:      deciding = 1'b1;
       INTEGRATE: deciding = counts_done == 7'(INTEGRATE_LEN);
       COARSE:    deciding = 1'b1;
@@ -270,14 +302,14 @@ module cdsadc_seq_channel (
       CMP_EN <= 1'b0;
     end else begin
       EN     <= en_next;
-      CMP_EN <= SLOT == 3'd6 && deciding;
+      CMP_EN <= SLOT == 3'(FIRE_SLOT) && deciding;
     end
   end
 
 endmodule
 
 // ----------------------------------------------------------------------------
-// Slot counter, count clock gate and channel
+// Reset synchroniser, slot counter, clock gates and channel
 // ----------------------------------------------------------------------------
 module cdsadc_seq (
   input  logic       CLK,
@@ -295,54 +327,71 @@ module cdsadc_seq (
   output logic       ZERR
 );
 
-  logic [2:0] slot;
   (* keep *) logic clk_n;
+  logic [1:0] reset_sync;
+  logic       reset_n;
+  logic [2:0] slot;
   logic       count_open;
   logic       count_clk;
   logic       slot_open;
   logic       slot_clk;
+  logic       capture_open;
+  logic       capture_clk;
 
-  // Every flop launches on the falling edge of CLK, so one inverter serves
-  // them all instead of one per flop from the mapper.
+  // Every flop but the decision capture launches on the falling edge of CLK,
+  // so one inverter serves them all instead of one per flop from the mapper.
   assign clk_n = ~CLK;
 
-  // Slot counter
+  // RST_N is asserted at once and released through two flops
   always_ff @(posedge clk_n or negedge RST_N) begin
-    if (!RST_N) slot <= '0;
-    else        slot <= slot + 3'd1;
+    if (!RST_N) reset_sync <= '0;
+    else        reset_sync <= {reset_sync[0], 1'b1};
   end
 
-  // Clock gates. The count clock passes the falling edge of slot 7 only.
-  // EN and CMP_EN can change only on the falling edges of slots 6, 7 and 0.
+  assign reset_n = reset_sync[1];
+
+  // Slot counter
+  always_ff @(posedge clk_n or negedge reset_n) begin
+    if (!reset_n) slot <= '0;
+    else          slot <= slot + 3'd1;
+  end
+
+  // Clock gates. The gates need no reset, because each latch follows the slot
+  // counter for half of every slot. The count clock passes the falling edge
+  // of slot 7. EN and CMP_EN change only on the falling edges of slots 5, 6,
+  // 7 and 0. The capture clock passes the rising edge of slot 7.
   always_latch begin
-    if (!RST_N) begin
-      count_open = 1'b0;
-      slot_open  = 1'b0;
-    end else if (!clk_n) begin
+    if (!clk_n) begin
       count_open = slot == 3'd7;
-      slot_open  = slot == 3'd6 || slot == 3'd7 || slot == 3'd0;
+      slot_open  = slot == 3'd5 || slot == 3'd6 || slot == 3'd7 || slot == 3'd0;
     end
   end
 
-  assign count_clk = clk_n & count_open;
-  assign slot_clk  = clk_n & slot_open;
+  always_latch begin
+    if (!CLK) capture_open = slot == 3'd7;
+  end
+
+  assign count_clk   = clk_n & count_open;
+  assign slot_clk    = clk_n & slot_open;
+  assign capture_clk = CLK & capture_open;
 
   cdsadc_seq_channel channel (
-    .SLOT_CLK  (slot_clk),
-    .COUNT_CLK (count_clk),
-    .RST_N     (RST_N),
-    .SLOT      (slot),
-    .START     (START),
-    .CMP_OUT   (CMP_OUT),
-    .EN        (EN),
-    .IN_SEL    (IN_SEL),
-    .INT_RST   (INT_RST),
-    .REF_SEL   (REF_SEL),
-    .CMP_EN    (CMP_EN),
-    .CODE      (CODE),
-    .VALID     (VALID),
-    .OVR       (OVR),
-    .ZERR      (ZERR)
+    .SLOT_CLK    (slot_clk),
+    .COUNT_CLK   (count_clk),
+    .CAPTURE_CLK (capture_clk),
+    .RST_N       (reset_n),
+    .SLOT        (slot),
+    .START       (START),
+    .CMP_OUT     (CMP_OUT),
+    .EN          (EN),
+    .IN_SEL      (IN_SEL),
+    .INT_RST     (INT_RST),
+    .REF_SEL     (REF_SEL),
+    .CMP_EN      (CMP_EN),
+    .CODE        (CODE),
+    .VALID       (VALID),
+    .OVR         (OVR),
+    .ZERR        (ZERR)
   );
 
 endmodule

@@ -45,10 +45,12 @@ class Record:
         self.steps.append((at, volts))
 
     def conversion(self, begin, zero, coarse, fine, code, start_high=True, drift_lsb=0.0):
-        """One conversion from begin, in counts: RESET 3, ZERO, INTEGRATE 28, COARSE, GAP 2, FINE, DONE."""
+        """One conversion from begin, in counts: RESET 3, ZERO, INTEGRATE 28, COARSE, GAP 2, FINE,
+        DONE, then VALID for one count."""
         count = begin
         self.pulse("v(int_rst)", self.last_end, (count + 2) * COUNT)
-        self.decide(count + 2)
+        for index in range(3):
+            self.decide(count + index)
         count += 3
         for index in range(zero):
             self.unit(index % 4, count)
@@ -74,6 +76,7 @@ class Record:
             self.step((count + 0.05) * COUNT, LSB)
             self.decide(count)
             count += 1
+        count += 1
         self.pulse("v(valid)", count * COUNT, (count + 1) * COUNT)
         for bit in range(10):
             self.high[f"v(code{bit})"] = [span for span in self.high[f"v(code{bit})"] if span[0] < count * COUNT]
@@ -87,7 +90,7 @@ class Record:
         self.pulse(f"v(en{unit})", (count - 0.5 / 8) * COUNT, (count + 0.5 / 8) * COUNT)
 
     def decide(self, count):
-        self.pulse("v(cmp_en)", (count + 6.5 / 8) * COUNT, (count + 7.5 / 8) * COUNT)
+        self.pulse("v(cmp_en)", (count + 5.5 / 8) * COUNT, (count + 6.5 / 8) * COUNT)
 
     def level(self, name, moment):
         for start, stop in self.high[name]:
@@ -146,8 +149,8 @@ def test_fullscale_known_conversion(tmp_path):
     path = tmp_path / "conversions.txt"
     fullscale_record().write(path)
     lines = dict(line.split(" = ") for line in conversions.figures("fullscale", conversions.read_table(path), VDD))
-    # VALID rises after 3 + 20 + 28 + 3 + 2 + 10 counts from count 11; START rose at count 10
-    assert float(lines["conversion_us"]) == pytest.approx(67 * COUNT * 1e6, abs=0.002)
+    # VALID rises after 3 + 20 + 28 + 3 + 2 + 10 + 1 counts from count 11; START rose at count 10
+    assert float(lines["conversion_us"]) == pytest.approx(68 * COUNT * 1e6, abs=0.002)
     assert int(lines["code"]) == 106
     assert int(lines["zero_counts"]) == 20
     assert int(lines["coarse_counts"]) == 3
@@ -211,7 +214,7 @@ def test_start_falling_edge_is_not_the_start(tmp_path):
     path = tmp_path / "conversions.txt"
     record.write(path)
     lines = dict(line.split(" = ") for line in conversions.figures("fullscale", conversions.read_table(path), VDD))
-    assert float(lines["conversion_us"]) == pytest.approx(67 * COUNT * 1e6, abs=0.002)
+    assert float(lines["conversion_us"]) == pytest.approx(68 * COUNT * 1e6, abs=0.002)
 
 
 @pytest.mark.parametrize("drift_lsb, expected", [(0.3, -0.3), (-0.3, 0.3)])
@@ -352,6 +355,16 @@ def test_gap_sample_follows_the_sequencer(tmp_path):
     assert conversions.sequencer_count("GAP_LEN", rtl) == 3
     assert conversions.sequencer_count("FINE_LIMIT", rtl) == 96
     assert conversions.gap_sample_delay_s(rtl) == pytest.approx(140e-9)
+
+
+def test_pulses_after_decision_follow_the_fire_slot(tmp_path):
+    assert conversions.pulses_after_decision() == 8
+    rtl = tmp_path / "seq.sv"
+    rtl.write_text("  localparam int FIRE_SLOT = 6;\n")
+    assert conversions.pulses_after_decision(rtl) == 4
+    rtl.write_text("  localparam int GAP_LEN = 2;\n")
+    with pytest.raises(conversions.DecodeError):
+        conversions.pulses_after_decision(rtl)
 
 
 def test_sequencer_count_missing_or_garbled_fails(tmp_path):

@@ -21,6 +21,10 @@ SOURCES = [ROOT / "rtl" / "cdsadc_seq.sv",
 # One I_U of input integrates 448 LSB over the 28-count window
 LSB_PER_NA = 448.0 / 2500.0
 
+# START reaches the phase machine through two flops on the count clock
+START_FLOPS = 2
+FIRE_SLOT   = 5
+
 
 # ----------------------------------------------------------------------------
 # Testbench runner
@@ -93,19 +97,27 @@ def first_pulse_after(counts, index):
     raise AssertionError("no unit pulse after count %d" % index)
 
 
+def first_reset(counts, start_index=None):
+    """First RESET count after START rises in the count start_index (the
+    first such count by default)."""
+    if start_index is None:
+        start_index = next(i for i, count in enumerate(counts)
+                           if count["start"] == 1)
+    return start_index + 1 + START_FLOPS
+
+
 def reset_lengths(counts):
-    """RESET length of every conversion, from the boundary that starts it
-    to the first ZERO pulse."""
-    first_start = next(i for i, count in enumerate(counts) if count["start"] == 1)
+    """RESET length of every conversion, from its first count to the first
+    ZERO pulse. VALID is high in the first RESET count of the next one."""
     ends = [i for i, count in enumerate(counts) if count["valid"] == 1]
-    starts = [first_start] + ends[:-1]
-    return [first_pulse_after(counts, start) - start - 1 for start in starts]
+    starts = [first_reset(counts)] + ends[:-1]
+    return [first_pulse_after(counts, start - 1) - start for start in starts]
 
 
 def conversion_window(counts):
-    first_start = next(i for i, count in enumerate(counts) if count["start"] == 1)
+    """Counts of the first conversion, RESET to DONE."""
     end = next(i for i, count in enumerate(counts) if count["valid"] == 1)
-    return counts[first_start + 1:end]
+    return counts[first_reset(counts):end]
 
 
 # ----------------------------------------------------------------------------
@@ -132,7 +144,7 @@ def test_pulse_and_decision_slots(testbench):
     assert all(count["pulses"] == 32 and count["slots"] == "11111111"
                for count in coarse)
     fired = [count for count in window if count["fired"] == 1]
-    assert fired and all(count["fire_slot"] == 6 for count in fired)
+    assert fired and all(count["fire_slot"] == FIRE_SLOT for count in fired)
     assert all(count["in_sel"] == 0 for count in fine + coarse)
 
 
@@ -154,6 +166,23 @@ def test_gap_is_two_counts_before_fine(testbench):
     assert [count["fired"] for count in gap] == [0, 1]
     assert all(count["ref_sel"] == 1 for count in gap)
     assert window[last_coarse + 3]["pulses"] == 1
+
+
+def test_valid_follows_done(testbench):
+    counts, summary = simulate(testbench, iin_na=1000.0, iin_next_na=2000.0,
+                               conversions=2)
+    ends = [i for i, count in enumerate(counts) if count["valid"] == 1]
+    assert len(ends) == 2 and summary["valids"] == 2
+    for end in ends:
+        done = counts[end - 1]
+        assert counts[end - 2]["pulses"] == 1
+        assert done["pulses"] == 0 and done["fired"] == 0
+        assert done["int_rst"] == 0 and done["valid"] == 0
+    # The result registers take the new code on the edge that ends DONE
+    assert [counts[end]["code"] for end in ends] == [179, 358]
+    assert counts[ends[1] - 1]["code"] == 179
+    # The next conversion starts in the VALID count
+    assert counts[ends[0]]["int_rst"] == 1 and counts[ends[0]]["fired"] == 1
 
 
 def test_fine_unit_rotates(testbench):
@@ -186,10 +215,15 @@ def test_reset_is_six_counts_after_ovr(testbench):
 def test_reset_releases_for_the_deciding_count(testbench):
     counts, _ = simulate(testbench, iin_na=1000.0)
     first_start = next(i for i, count in enumerate(counts) if count["start"] == 1)
-    reset = counts[first_start + 1:first_start + 4]
+    start = first_reset(counts)
+    waiting = counts[first_start + 1:start]
+    assert len(waiting) == START_FLOPS
+    assert all(count["int_rst"] == 1 and count["fired"] == 0 for count in waiting)
+    reset = counts[start:start + 3]
     assert [count["int_rst"] for count in reset] == [1, 1, 0]
-    assert [count["fired"] for count in reset] == [0, 0, 1]
-    assert reset[-1]["ref_sel"] == 1
+    assert [count["fired"] for count in reset] == [1, 1, 1]
+    assert all(count["ref_sel"] == 1 for count in reset)
+    assert counts[start + 3]["pulses"] == 1
 
 
 def test_no_unknown_output_after_rst_n(testbench):
@@ -272,12 +306,13 @@ def test_start_dropped_returns_to_idle(testbench):
     assert valid_counts(counts) == []
     drop = next(i for i, count in enumerate(counts)
                 if i > 0 and counts[i - 1]["start"] == 1 and count["start"] == 0)
-    after = counts[drop + 1:]
+    last = drop + START_FLOPS
+    after = counts[last + 1:]
     assert after
     assert all(count["int_rst"] == 1 and count["in_sel"] == 0
                and count["pulses"] == 0 and count["fired"] == 0
                for count in after)
-    assert counts[drop - 1]["int_rst"] == 0
+    assert counts[last]["int_rst"] == 0
     assert summary["unknown"] == 0
 
 
@@ -289,7 +324,8 @@ def test_reset_is_six_counts_after_abort(testbench):
     assert abs(results[0]["code"] - 448) <= 1
     restart = max(i for i, count in enumerate(counts)
                   if count["start"] == 1 and counts[i - 1]["start"] == 0)
-    assert first_pulse_after(counts, restart) - restart - 1 == 6
+    start = first_reset(counts, restart)
+    assert first_pulse_after(counts, start - 1) - start == 6
     assert summary["unknown"] == 0
 
 

@@ -26,6 +26,22 @@ module cdsadc_frontend_model #(
   logic [3:0] gate;
   logic       selected;
   logic       shorted;
+  real        threshold;
+  real        overdrive;
+  real        delay;
+
+  // Decision delay after the fire, set by a testbench through set_decision.
+  // Inputs within near_lsb of the threshold take near_ns instead, as a latch
+  // near balance resolves late.
+  real decide_ns = 0.0;
+  real near_ns   = 0.0;
+  real near_lsb  = 0.0;
+
+  task set_decision(input real decide, input real near, input real band);
+    decide_ns = decide;
+    near_ns   = near;
+    near_lsb  = band;
+  endtask
 
   initial begin
     VOUT_LSB = 0.0;
@@ -50,11 +66,17 @@ module cdsadc_frontend_model #(
     end
   end
 
-  // Comparator fires after the falling edge with no pulse flowing
+  // Comparator fires after the falling edge with no pulse flowing. The
+  // output is a nonblocking update, so a decision that lands on a clock edge
+  // is seen by the flops of that edge as the old value.
   always @(negedge CLK) begin
     #(FIRE_DELAY);
-    if (CMP_EN === 1'b1)
-      CMP_OUT = VOUT_LSB > (REF_SEL === 1'b1 ? 0.0 : VTC_LSB);
+    if (CMP_EN === 1'b1) begin
+      threshold = REF_SEL === 1'b1 ? 0.0 : VTC_LSB;
+      overdrive = VOUT_LSB - threshold;
+      delay     = (overdrive < near_lsb && overdrive > -near_lsb) ? near_ns : decide_ns;
+      CMP_OUT  <= #(delay) VOUT_LSB > threshold;
+    end
   end
 
 endmodule

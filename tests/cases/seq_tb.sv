@@ -65,8 +65,10 @@ module seq_tb;
   // --------------------------------------------------------------------------
   // Per-count record, slots counted from reset release
   // --------------------------------------------------------------------------
+  // The slot counter leaves reset two falling edges after RST_N rises,
+  // through the reset synchroniser
   integer     count = 0;
-  integer     slot = 0;
+  integer     slot = -2;
   integer     pulses;
   integer     valids = 0;
   logic [7:0] pulse_slots;
