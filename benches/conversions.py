@@ -14,7 +14,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 COUNT_S = 50e-9
-DECISION_DELAY_S = 1.5e-9
+# CMP_EN rises half a slot ahead of the falling edge that the comparator
+# fires after, and the fire follows that edge by about 1.5 ns
+DECISION_DELAY_S = 6.25e-9 / 2 + 1.5e-9
 CODE_SAMPLE_DELAY_S = 10e-9
 NOMINAL_LSB_V = 2.5e-6 * 3.125e-9 / 16e-12
 DIGITAL = ["v(vdd)", "v(start)", "v(valid)", "v(int_rst)", "v(in_sel)", "v(cmp_en)",

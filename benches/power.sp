@@ -2,7 +2,7 @@
 
 * starts at the settled references, so START needs no power-up wait
 .param tstart=0.4u vdd_start={vdd}
-.ic v(xcore.vcmr)={0.65*vdd} v(xcore.vtf)={0.65*vdd+12.7m} v(xcore.vtc)={0.65*vdd-31.2m}
+.ic v(xcore.vcmr)={0.65*vdd} v(xcore.vtf)={0.65*vdd+12.7m} v(xcore.vtc)={0.65*vdd-33.2m}
 .include include/converter.inc
 IIN   vnom iins 5u
 

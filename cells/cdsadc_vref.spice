@@ -37,12 +37,12 @@ XMP2 VTF  P0  VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 * Threshold resistors
 * ---------------------------------------------------------------------------
 * Z = 0.625 uA x 20.3 kohm = 12.7 mV, 26 LSB of 0.488 mV. V_CMR less V_TC is
-* S less Z = 64 LSB (31.2 mV, 50 kohm) for S = 90: the filtered comparator
-* reads the output about 20 LSB low, and two coarse slots follow the decision
-* (design notes, range plan). Spacings in LSB follow rppd times cap_cmim,
-* 0.80 to 1.24 of nominal over corners.
+* S less Z = 68 LSB (33.2 mV, 53 kohm) for S = 94: the filtered comparator
+* reads the output about 20 LSB low, and three coarse slots follow the
+* decision (design notes, range plan). Spacings in LSB follow rppd times
+* cap_cmim, 0.80 to 1.24 of nominal over corners.
 XRF  VTF  VCMR VSS rppd w=0.5u l=37.6u b=0
-XRC  VCMR VTC  VSS rppd w=0.5u l=92.6u b=0
+XRC  VCMR VTC  VSS rppd w=0.5u l=98.4u b=0
 
 * ---------------------------------------------------------------------------
 * Threshold filters

@@ -10,6 +10,7 @@
 module cdsadc_seq_channel (
   input  logic       SLOT_CLK,
   input  logic       COUNT_CLK,
+  input  logic       FIRE_CLK,
   input  logic       CAPTURE_CLK,
   input  logic       RST_N,
   input  logic [2:0] SLOT,
@@ -36,8 +37,8 @@ module cdsadc_seq_channel (
   localparam int FINE_LIMIT     = 96;
   localparam int CODE_MAX       = 1023;
 
-  // Slot whose falling edge raises CMP_EN; the comparator fires after it
-  localparam int FIRE_SLOT = 5;
+  // The comparator fires after the falling edge of this slot
+  localparam int FIRE_SLOT = 4;
 
   typedef enum logic [2:0] {
     IDLE      = 3'd0,
@@ -53,9 +54,10 @@ module cdsadc_seq_channel (
   // --------------------------------------------------------------------------
   // Decision capture
   // --------------------------------------------------------------------------
-  // CMP_OUT enters this flop only, on the rising edge of slot 7. Every
-  // next-state term below reads the captured bit, so a decision that lands at
-  // the capture edge still gives one reading to the whole state.
+  // CMP_OUT enters this flop only, on the rising edge of slot 7, 15.6 ns after
+  // the fire's falling edge. Every next-state term below reads the captured
+  // bit, so a decision that lands at the capture edge still gives one reading
+  // to the whole state.
   logic decision;
 
   always_ff @(posedge CAPTURE_CLK or negedge RST_N) begin
@@ -297,13 +299,16 @@ module cdsadc_seq_channel (
   end
 
   always_ff @(posedge SLOT_CLK or negedge RST_N) begin
-    if (!RST_N) begin
-      EN     <= '0;
-      CMP_EN <= 1'b0;
-    end else begin
-      EN     <= en_next;
-      CMP_EN <= SLOT == 3'(FIRE_SLOT) && deciding;
-    end
+    if (!RST_N) EN <= '0;
+    else        EN <= en_next;
+  end
+
+  // CMP_EN rises half a slot ahead of the fire's falling edge, so the
+  // comparator's replica chain starts from that edge and not from this
+  // flop's clock-to-output. It drops on the next rising edge.
+  always_ff @(posedge FIRE_CLK or negedge RST_N) begin
+    if (!RST_N) CMP_EN <= 1'b0;
+    else        CMP_EN <= SLOT == 3'(FIRE_SLOT) && deciding;
   end
 
 endmodule
@@ -335,11 +340,14 @@ module cdsadc_seq (
   logic       count_clk;
   logic       slot_open;
   logic       slot_clk;
+  logic       fire_open;
+  logic       fire_clk;
   logic       capture_open;
   logic       capture_clk;
 
-  // Every flop but the decision capture launches on the falling edge of CLK,
-  // so one inverter serves them all instead of one per flop from the mapper.
+  // Every flop but CMP_EN and the decision capture launches on the falling
+  // edge of CLK, so one inverter serves them all instead of one per flop from
+  // the mapper.
   assign clk_n = ~CLK;
 
   // RST_N is asserted at once and released through two flops
@@ -358,26 +366,32 @@ module cdsadc_seq (
 
   // Clock gates. The gates need no reset, because each latch follows the slot
   // counter for half of every slot. The count clock passes the falling edge
-  // of slot 7. EN and CMP_EN change only on the falling edges of slots 5, 6,
-  // 7 and 0. The capture clock passes the rising edge of slot 7.
+  // of slot 7, and EN changes only on the falling edges of slots 7 and 0.
+  // CMP_EN changes on the rising edges of slots 4 and 5, and the decision is
+  // captured on the rising edge of slot 7.
   always_latch begin
     if (!clk_n) begin
       count_open = slot == 3'd7;
-      slot_open  = slot == 3'd5 || slot == 3'd6 || slot == 3'd7 || slot == 3'd0;
+      slot_open  = slot == 3'd7 || slot == 3'd0;
     end
   end
 
   always_latch begin
-    if (!CLK) capture_open = slot == 3'd7;
+    if (!CLK) begin
+      fire_open    = slot == 3'd4 || slot == 3'd5;
+      capture_open = slot == 3'd7;
+    end
   end
 
   assign count_clk   = clk_n & count_open;
   assign slot_clk    = clk_n & slot_open;
+  assign fire_clk    = CLK & fire_open;
   assign capture_clk = CLK & capture_open;
 
   cdsadc_seq_channel channel (
     .SLOT_CLK    (slot_clk),
     .COUNT_CLK   (count_clk),
+    .FIRE_CLK    (fire_clk),
     .CAPTURE_CLK (capture_clk),
     .RST_N       (reset_n),
     .SLOT        (slot),

@@ -90,7 +90,7 @@ class Record:
         self.pulse(f"v(en{unit})", (count - 0.5 / 8) * COUNT, (count + 0.5 / 8) * COUNT)
 
     def decide(self, count):
-        self.pulse("v(cmp_en)", (count + 5.5 / 8) * COUNT, (count + 6.5 / 8) * COUNT)
+        self.pulse("v(cmp_en)", (count + 4.5 / 8) * COUNT, (count + 5.5 / 8) * COUNT)
 
     def level(self, name, moment):
         for start, stop in self.high[name]:
@@ -358,7 +358,7 @@ def test_gap_sample_follows_the_sequencer(tmp_path):
 
 
 def test_pulses_after_decision_follow_the_fire_slot(tmp_path):
-    assert conversions.pulses_after_decision() == 8
+    assert conversions.pulses_after_decision() == 12
     rtl = tmp_path / "seq.sv"
     rtl.write_text("  localparam int FIRE_SLOT = 6;\n")
     assert conversions.pulses_after_decision(rtl) == 4

@@ -7,6 +7,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import crossings  # noqa: E402
@@ -77,3 +79,30 @@ def test_flagged_fullscale_fails():
     _, bad = crossings.outcome("fullscale", "ss_hot_low",
                                completed("fullscale ss_hot_low: code=915, ovr=0, zerr=0\n"))
     assert not bad
+
+
+SAMPLED = [("ratio_error", "ratio", "error_lsb", -0.5, 0.5)]
+
+
+@pytest.mark.parametrize("value, met", [("-0.543", False), ("0.543", False), ("-0.12", True), ("0.49", True)])
+def test_sampled_row_is_held_to_its_limits_without_mismatch(value, met):
+    rows = crossings.nominal_verdicts("ratio", {"error_lsb": [value]}, SAMPLED)
+    assert [row[2] for row in rows] == [met]
+    _, bad = crossings.outcome("ratio", "ff_hot_low", completed(f"ratio ff_hot_low: error_lsb={value}\n"), SAMPLED)
+    assert bad is not met
+
+
+def test_sampled_row_without_its_figure_fails():
+    rows = crossings.nominal_verdicts("ratio", {"vk": ["0.7"]}, SAMPLED)
+    assert rows and not rows[0][2]
+    rows = crossings.nominal_verdicts("ratio", {"error_lsb": ["nan-ish"]}, SAMPLED)
+    assert rows and not rows[0][2]
+    assert crossings.nominal_verdicts("comparator", {"error_lsb": ["9"]}, SAMPLED) == []
+
+
+def test_sampled_rows_come_from_the_configuration():
+    rows = crossings.sampled_rows()
+    names = {row[0] for row in rows}
+    assert "ratio_error" in names and "input_offset" in names
+    ratio = next(row for row in rows if row[0] == "ratio_error")
+    assert ratio[1:] == ("ratio", "error_lsb", -0.5, 0.5)

@@ -109,6 +109,8 @@ def test_reset_leaves_no_unknown_output(bench):
 
 def test_reset_test_sees_a_missing_reset(bench):
     log, figures = logic.simulate(bench, ["+reset_only", "+no_reset"], timeout_s=60)
-    assert figures["unknown_outputs"] == 21
+    # every output bit but CMP_EN, which its first fire-clock edge sets to 0
+    # because an unknown phase decides nothing
+    assert figures["unknown_outputs"] == 20
     assert figures["failures"] > 0
     assert "UNKNOWN output INT_RST is x" in log

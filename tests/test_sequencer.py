@@ -23,7 +23,7 @@ LSB_PER_NA = 448.0 / 2500.0
 
 # START reaches the phase machine through two flops on the count clock
 START_FLOPS = 2
-FIRE_SLOT   = 5
+FIRE_SLOT   = 4
 
 
 # ----------------------------------------------------------------------------

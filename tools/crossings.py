@@ -5,13 +5,16 @@
 """Runs the fullscale, ratio and comparator benches at the six crossings of
 supply, temperature, process and passives that the three locked corners
 miss, one signoff sim run per bench and crossing, each in its own folder and
-at most four at a time. Prints each run's figures and signoff's verdict on
-every row, and exits non-zero when a run gives no result or a row is missed."""
+at most four at a time, without mismatch. Prints each run's figures and
+signoff's verdict on every row, and exits non-zero when a run gives no result
+or a row is missed. Rows over mismatch samples, which signoff leaves out of a
+run without samples, are held here to their limits on the nominal figure."""
 
 import argparse
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -81,6 +84,40 @@ def verdicts(output):
     return rows
 
 
+def sampled_rows(paths=(ROOT / "signoff" / "cdsadc.limits.toml", ROOT / "signoff" / "cdsadc.toml")):
+    """Rows judged over mismatch samples, as (name, bench, figure, min, max)."""
+    rows = []
+    for path in paths:
+        for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
+            if "samples" in spec:
+                bench, _, figure = spec["figure"].partition(".")
+                rows.append((spec["name"], bench, figure, spec.get("min"), spec.get("max")))
+    return rows
+
+
+def nominal_verdicts(bench, found, rows):
+    """The sampled rows of the bench held to their limits on the nominal
+    figures, in the form of signoff's own verdicts."""
+    verdicts = []
+    for name, row_bench, figure, low, high in rows:
+        if row_bench != bench:
+            continue
+        values = found.get(figure)
+        if not values:
+            verdicts.append((name, f"no figure {figure} without mismatch", False))
+            continue
+        for text in values:
+            try:
+                value = float(text)
+            except ValueError:
+                verdicts.append((name, f"{figure} = {text} is no number", False))
+                continue
+            met = (low is None or value >= low) and (high is None or value <= high)
+            verdicts.append((name, f"{'met' if met else 'missed'} without mismatch: {value:g} "
+                                   f"(from {low} to {high})", met))
+    return verdicts
+
+
 def shown(bench, found):
     parts = []
     for name in SHOWN[bench]:
@@ -103,10 +140,10 @@ def run(config, bench, corner):
     return result
 
 
-def outcome(bench, corner, result):
+def outcome(bench, corner, result, sampled=()):
     """Printed lines of one run and whether it failed or missed a row."""
     found = figures(result.stdout, bench, corner)
-    rows = verdicts(result.stdout)
+    rows = verdicts(result.stdout) + nominal_verdicts(bench, found, sampled)
     lines = [f"{corner:22s} {bench:11s} {shown(bench, found) or 'no result'}"]
     lines += [f"{'':22s} {'':11s} row {name}: {text}" for name, text, _ in rows]
     bad = not found or result.returncode != 0 or any(not met for _, _, met in rows)
@@ -133,9 +170,10 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
         results = list(pool.map(lambda job: run(config, *job), jobs))
 
+    sampled = sampled_rows()
     failures = 0
     for (bench, corner), result in sorted(zip(jobs, results), key=lambda item: (item[0][1], item[0][0])):
-        lines, bad = outcome(bench, corner, result)
+        lines, bad = outcome(bench, corner, result, sampled)
         failures += bad
         print("\n".join(lines))
     print(f"crossings: {len(jobs)} runs, {failures} failed or missed a row")

@@ -24,10 +24,10 @@ IN_RANGE_UA = 1023 / LSB_PER_UA
 # Current set
 # ---------------------------------------------------------------------------
 # Charges 448 to 478 LSB step through a whole coarse count in 2 LSB, and the
-# small charges straddle the one-coarse-count boundary (S = 90 LSB nominal,
-# about 85 at typical).
+# small charges straddle the one-coarse-count boundary (S = 94 LSB nominal,
+# about 89 at typical).
 RESIDUE_CHARGES = range(448, 480, 2)
-BOUNDARY_CHARGES = (80, 84, 88, 92)
+BOUNDARY_CHARGES = (84, 88, 92, 96)
 OVER_RANGE_UA = (6.5, 10.0)
 CORNER = "tt"
 

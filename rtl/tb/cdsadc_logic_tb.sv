@@ -11,9 +11,9 @@ module cdsadc_logic_tb;
   // --------------------------------------------------------------------------
   localparam real PERIOD            = 6.25;
   localparam real COUNT_NS          = 8 * PERIOD;
-  localparam real CMP_EN_RISE_NS    = 6 * PERIOD;     // after the count boundary
+  localparam real CMP_EN_RISE_NS    = 4.5 * PERIOD;   // after the count boundary
   localparam real FIRE_NS           = 1.5;            // after the falling edge
-  localparam real CAPTURE_NS        = 1.5 * PERIOD;   // after the falling edge of slot 5
+  localparam real CAPTURE_NS        = 2.5 * PERIOD;   // after the falling edge of slot 4
   localparam real UNIT_NA           = 2500.0;
   localparam real WINDOW_LSB_PER_NA = 448.0 / UNIT_NA;
 
@@ -26,7 +26,8 @@ module cdsadc_logic_tb;
   localparam int FINE_LIMIT    = 96;
   localparam int CODE_MAX      = 1023;
   localparam int SLOTS         = 8;
-  localparam int FIRE_SLOT     = 5;
+  localparam int FIRE_SLOT     = 4;
+  localparam int AFTER_FIRE    = SLOTS - 1 - FIRE_SLOT;  // slots of a count after its decision
 
   localparam real RESET_LEVEL = -26.3;
   localparam real VTC_LEVEL   = -78.0;
@@ -349,11 +350,11 @@ module cdsadc_logic_tb;
 
     // COARSE count steps, from no coarse count to the limit of 33
     defaults();
-    charge = (landing - VTC_LEVEL) * (INTEGRATE_LEN * SLOTS) / (INTEGRATE_LEN * SLOTS - 2);
+    charge = (landing - VTC_LEVEL) * (INTEGRATE_LEN * SLOTS) / (INTEGRATE_LEN * SLOTS - AFTER_FIRE);
     add_case("coarse_0_below", charge - 0.3, CONTINUE, 0);
     add_case("coarse_0_above", charge + 0.3, CONTINUE, 0);
     for (step = 1; step <= COARSE_LIMIT; step = step + 1) begin
-      charge = landing - VTC_LEVEL - 8.0 + 32 * step;
+      charge = landing - VTC_LEVEL - 4.0 * AFTER_FIRE + 32 * step;
       add_case($sformatf("coarse_%0d_below", step), charge - 0.3, CONTINUE, 0);
       add_case($sformatf("coarse_%0d_above", step), charge + 0.3,
                step == COARSE_LIMIT ? STOP : CONTINUE, 0);
@@ -420,13 +421,13 @@ module cdsadc_logic_tb;
       set_reset = RESET_LEVEL;
       add_case($sformatf("near_integrate_end_%s", step == 0 ? "edge" : "late"),
                (landing - VTC_LEVEL + 0.02) * (INTEGRATE_LEN * SLOTS)
-               / (INTEGRATE_LEN * SLOTS - 2), CONTINUE, 0);
+               / (INTEGRATE_LEN * SLOTS - AFTER_FIRE), CONTINUE, 0);
       set_vtc = -78.5;
       add_case($sformatf("near_coarse_end_%s", step == 0 ? "edge" : "late"),
-               landing + 24.0 + 78.5 - 0.02 + 32 * 9, CONTINUE, 0);
+               landing + 4.0 * (FIRE_SLOT + 1) + 78.5 - 0.02 + 32 * 9, CONTINUE, 0);
       set_vtc = -9.0;
       add_case($sformatf("near_gap_end_%s", step == 0 ? "edge" : "late"),
-               landing + 24.0 + 8.02 + 32 * 4, CONTINUE, 0);
+               landing + 4.0 * (FIRE_SLOT + 1) + 4.0 * AFTER_FIRE + 0.02 + 32 * 4, CONTINUE, 0);
       set_vtc = VTC_LEVEL;
       add_case($sformatf("near_fine_end_%s", step == 0 ? "edge" : "late"),
                landing - 0.02 + 300.0, step == 1 ? STOP : CONTINUE, 0);
