@@ -13,38 +13,63 @@ Ibias    vdd    vbn    2.5u
 Rbias    vdd    vbn    10meg
 XMBIAS   vbn    vbn    vss    vss  sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Slot k ends with a falling edge at 6.25k + 3.125 ns. CLK pulses only in the
-* two slots around each decision, since the comparator ignores other edges
-* and each clock edge costs the run about 30 time points, and once in slot 0,
-* during the integrator reset: its delayed edge takes CMP_EN = 0 in, as the
-* running clock does in the converter, and clears a fire that the operating
-* point may have left on.
-Vclock   clocksrc 0    pwl(0 0
-+   0.1n 0   0.2n {vdd}   3.125n {vdd}   3.225n 0
-+  53.125n 0  53.225n {vdd}  59.375n {vdd}  59.475n 0
-+  62.5n 0  62.6n {vdd}  65.625n {vdd}  65.725n 0
-+ 203.125n 0 203.225n {vdd} 209.375n {vdd} 209.475n 0
-+ 212.5n 0 212.6n {vdd} 215.625n {vdd} 215.725n 0
-+ 253.125n 0 253.225n {vdd} 259.375n {vdd} 259.475n 0
-+ 262.5n 0 262.6n {vdd} 265.625n {vdd} 265.725n 0)
+* Slot k ends with a falling edge at 6.25k + 3.125 ns and has its rising
+* edge at 6.25k ns. CLK pulses only in the two slots around each decision,
+* since the comparator ignores other edges and each clock edge costs the run
+* about 30 time points. The bisection runs end at the capture edge and skip
+* the pulse that closes fire 2 (Eclosing at gain 0), because the decision is
+* taken before it.
+Vclock   clocksrc closing pwl(0 0
++  25n 0     25.1n {vdd}  28.125n {vdd}  28.225n 0
++  31.25n 0  31.35n {vdd}  34.375n {vdd}  34.475n 0
++ 175n 0    175.1n {vdd} 178.125n {vdd} 178.225n 0)
+Vclosingpulse closingpulse 0 pwl(0 0 181.25n 0 181.35n {vdd} 184.375n {vdd} 184.475n 0)
+Eclosing closing 0     closingpulse 0 1
 Rclock   clocksrc clk  200
 
 * ============================================================================
-* Sequencer outputs, each 0.15 ns after a falling edge, through 1 kohm
+* CMP_EN launch and CMP_OUT capture, kit flops
 * ============================================================================
-* Fire 1 (edge of slot 9) presets the SR latch against VTC and REF_SEL turns to
-* VTF at the next edge. Fire 2 (slot 33) is the decision under test, 144 ns
-* after the REF_SEL change as the first FINE decision is after GAP. Fire 3
-* (slot 41) sees the residue of its kick.
+* The flop raises CMP_EN on the rising edge of slot 4 and drops it on that of
+* slot 5, half a slot before and after the falling edge that fires. Its D
+* follows the slot counter on the falling edges, and the flop is held in
+* reset through the operating point.
+Vdata    datasrc 0     pwl(0 {vdd}
++  28.125n {vdd}  28.225n 0  34.375n 0  34.475n {vdd}
++ 178.125n {vdd} 178.225n 0)
+Rdata    datasrc data  1k
+Vlaunchreset launchresetsrc 0 pwl(0 0 9.525n 0 9.625n {vdd})
+Rlaunchreset launchresetsrc launchreset 1k
+
+* CLK clocks the flop as the sequencer's gated clock (fire_clk = CLK &
+* fire_open) would with no insertion delay; a kit buffer there cost 4 % more
+* time points. In the CMP_EN setup runs Vshift alone clocks it, and the
+* control block moves its edge.
+Elaunch  launchclk launchmix clk 0 1
+Eshift   launchmix 0 shiftsrc 0 0
+Vshift   shiftsrc 0    pulse(0 {vdd} 25n 0.1n 0.1n 1u 2u)
+Xlaunch  cmpen  cmpenb launchclk data launchreset vdd vss sg13g2_dfrbp_1
+
+* The capture flop's clock rises 15.625 ns after the falling edge of slot 4,
+* in the flow's timing. Here it rests low, the state just before its edge,
+* and serves as the load of CMP_OUT.
+Xcapture captured capturedb vss cmpout vdd vdd vss sg13g2_dfrbp_1
+
+* about 100 um of route between the macros on each pin
+Cwireen  cmpen  vss    20f
+Cwireout cmpout vss    20f
+
+* ============================================================================
+* Other sequencer outputs, 0.15 ns after a falling edge, through 1 kohm
+* ============================================================================
+* Fire 1 (slot 4 of count 0) presets the SR latch against VTC, and REF_SEL
+* turns to VTF at the count boundary. Fire 2 (slot 4 of count 3) is the
+* decision under test, 131.25 ns after the REF_SEL change as the first FINE
+* decision is after GAP. The residue of its kick is read one count later.
 Vreset   rstsrc 0      pwl(0 {vdd} 9.525n {vdd} 9.625n 0)
 Rreset   rstsrc rst    1k
-Vselect  selsrc 0      pwl(0 0 65.775n 0 65.875n {vdd})
+Vselect  selsrc 0      pwl(0 0 47.025n 0 47.125n {vdd})
 Rselect  selsrc sel    1k
-Venable  ensrc  0      pwl(0 0
-+  59.525n 0  59.625n {vdd}  65.775n {vdd}  65.875n 0
-+ 209.525n 0 209.625n {vdd} 215.775n {vdd} 215.875n 0
-+ 259.525n 0 259.625n {vdd} 265.775n {vdd} 265.875n 0)
-Renable  ensrc  en     1k
 
 * ============================================================================
 * Integrator
@@ -68,123 +93,172 @@ Xrcoarse coarsesrc vtc    vss  rppd w=0.5u l=38.5u b=0
 Xccoarse vtc       vcmr   cap_cmim w=36.5u l=36.5u
 
 * ============================================================================
-* Comparator and its load
+* Comparator
 * ============================================================================
-Xcmp     inp vtf vtc sel clk en cmpout vbn vdd vss cdsadc_comparator
+Xcmp     inp vtf vtc sel clk cmpen cmpout vbn vdd vss cdsadc_comparator
 
-* one sequencer input
-XMLOADN  loadb  cmpout vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMLOADP  loadb  cmpout vdd    vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* The operating point starts every latch at rest: the fire path's slave
+* latch high (no fire), the SR latch and the capture flop at 0. Left free,
+* the slave latch settled half way in some runs, the comparator fired in
+* their first ns, and its kick moved the input at fire 2 by tens of uV from
+* run to run.
+.ic v(xcmp.slave)={vdd} v(xcmp.slaveb)=0 v(xcmp.q)=0 v(xcmp.qb)={vdd}
++ v(xcapture.net5)=0 v(xcapture.net2)={vdd}
 
 * ngspice's default chgtol in place of the project's 1e-13: with the looser
 * value the bench stopped with "timestep too small" at one corner or another
 * (design notes 1.9)
 .option method=gear reltol=1e-4 chgtol=1e-14
-.save v(vdd) v(clk) v(inp) v(vtf) v(cmpout) v(xcmp.fire) v(xcmp.seen) v(xcmp.seenref)
-+ v(xcmp.prep) v(xcmp.pren)
+.save v(vdd) v(clk) v(cmpen) v(inp) v(vtf) v(cmpout) v(xcmp.fire)
++ v(xcmp.seen) v(xcmp.seenref) v(xcmp.prep) v(xcmp.pren)
 
 * ============================================================================
-* Trip search, then steps of the input about the trip point
+* Trip search from each preset, steps about the trip points, CMP_EN setup
 * ============================================================================
 * Every run starts from the operating point with the integrator reset, so the
-* thresholds are settled exactly. Sixteen runs bisect V_TF for the trip point
-* with the SR latch preset to 0. The steps then put the input above the trip
-* point (latch preset to 0) or below it (preset to 1), so a correct decision
-* always flips CMP_OUT and its edge can be timed. The 1 mV pair comes first
-* because its preamplifier gain refers every residue to the input.
+* thresholds are settled exactly. Levels stay vectors of the const plot and
+* reach the source by name, because a "$&" substitution keeps six digits,
+* about 1 uV at these levels. The trip point is bisected with the SR latch
+* preset to 0 (12 runs over 3.2 mV, which covers the 1 mV offset limit),
+* then preset to 1 (9 runs over 0.4 mV about the first), each to 0.4 uV.
+*
+* Fire 1 presets against V_TC set only 2 mV above or below the input, because
+* the preset level itself moves the trip points apart by about 6 uV a mV at
+* tt. V_TC sets the coarse device's share of the preamplifier tail through
+* fire 2, and at the REF_SEL change it sets how far the fine device's gate
+* charge moves, which kicks V_TF for about 50 ns. With 20 mV presets V_TF
+* differed by 53 uV at fire 2 and the trip points read 113 uV apart, with
+* 5 mV 31 uV, with 2 mV 12 uV.
+*
+* The steps then put the input above the preset-0 trip point or below the
+* preset-1 one, so a correct decision always flips CMP_OUT and its edge can be
+* timed. The 1 mV pair comes first because its preamplifier gain refers every
+* residue to the input. Every run prints a record line for
+* benches/comparator.py, which judges the decisions.
+*
+* Steps are limited to 4 ns, since between the fires nothing moves faster
+* than the thresholds. Against 1 ns the trip points moved by at most the last
+* bisection step and the slowest decision by 0.1 ns, for 8 % less CPU.
 .control
+let start_level = 0
+let supply = 0
 op
-let start_level = v(inp)
-let supply = v(vdd)
-set start_level = "$&start_level"
-set supply = "$&supply"
+let const.start_level = v(inp)
+let const.supply = v(vdd)
 destroy all
 setplot const
 
 let lsb = 0.49e-3
-let fall2 = 209.375e-9
-let fire2_guard = fall2 + 0.9e-9
-let sample2 = fall2 + 6.25e-9
-let fire3_guard = fall2 + 50.9e-9
-let half = $supply/2
+let fall1 = 28.125e-9
+let fall2 = 178.125e-9
+let guard2 = fall2 + 0.9e-9
+let capture2 = fall2 + 15.625e-9
+let guard3 = fall2 + 50.9e-9
+let half = supply/2
 
-let low = $start_level - 12e-3
-let high = $start_level + 12e-3
-set low = "$&low"
-set high = "$&high"
-set input_level = 0
-set wrong = 0
-set decision_worst = 0
-set fire_worst = 0
-set fire_best = 10
-set kick_worst = 0
-set kick_ref_worst = 0
-set settle_worst = 0
-set steps = 0
+let input_level = 0
+let fire_worst = 0
+let fire_best = 10
+let kick_worst = 0
+let kick_ref_worst = 0
+let settle_worst = 0
+let gain = 0
+let seen_first = 0
+let pre_first = 0
+let seen_residue_first = 0
+let pre_residue_first = 0
+let steps = 0
 
 * bisection
-let run = 0
-while run lt 16
-  let level = ($low + $high)/2
-  let coarse = $start_level + 20e-3
-  alter vfine dc = $&level
-  alter vcoarse dc = $&coarse
-  tran 1n 217n
-  meas tran after find v(cmpout) at=$&sample2
-  meas tran level_in find v(inp) at=$&fire2_guard
-  if after gt half
-    set low = "$&level"
+alter @eclosing[gain] = 0
+let trip0 = 0
+let trip1 = 0
+let low = 0
+let high = 0
+let preset = 0
+while preset lt 2
+  if preset eq 0
+    let low = start_level - 1.6e-3
+    let high = start_level + 1.6e-3
+    let runs = 12
   else
-    set high = "$&level"
+    let low = trip0 - 0.2e-3
+    let high = trip0 + 0.2e-3
+    let runs = 9
   end
-  set input_level = "$&level_in"
-  destroy all
-  setplot const
-  let run = run + 1
+  let coarse = start_level + 2e-3 - 4e-3*preset
+  let run = 0
+  while run lt runs
+    let level = (low + high)/2
+    alter vfine dc = level
+    alter vcoarse dc = coarse
+    tran 1n 194n 0 4n
+    meas tran before find v(cmpout) at=$&guard2
+    meas tran after find v(cmpout) at=$&capture2
+    meas tran level_in find v(inp) at=$&guard2
+    let held = (before gt half) eq preset
+    let decided = after gt half
+    let level_uv = 1e6*(level - start_level)
+    echo bisection $&preset $&level_uv $&held $&decided
+    if decided
+      let const.low = level
+    else
+      let const.high = level
+    end
+    if preset eq 0
+      let const.input_level = level_in
+    end
+    destroy all
+    setplot const
+    let run = run + 1
+  end
+  if preset eq 0
+    let trip0 = (low + high)/2
+  else
+    let trip1 = (low + high)/2
+  end
+  let preset = preset + 1
 end
-let trip = ($low + $high)/2
-set trip = "$&trip"
 
 * steps
+alter @eclosing[gain] = 1
 foreach delta 1e-3 -1e-3 1e-2 -1e-2 1e-4 -1e-4 1e-5 -1e-5 1e-6 -1e-6
-  let level = $trip - $delta
   let expect = $delta gt 0
   let preset = $delta lt 0
-  let coarse = $start_level + 20e-3 - 40e-3*preset
-  alter vfine dc = $&level
-  alter vcoarse dc = $&coarse
-  tran 1n 267n
+  let level = expect*trip0 + preset*trip1 - $delta
+  let coarse = start_level + 2e-3 - 4e-3*preset
+  alter vfine dc = level
+  alter vcoarse dc = coarse
+  tran 1n 229.25n 0 4n
 
-  * preset held before fire 2, decision at the sampling edge
-  meas tran before find v(cmpout) at=$&fire2_guard
-  meas tran after find v(cmpout) at=$&sample2
+  * preset held before fire 2, decision at the capture edge
+  meas tran before find v(cmpout) at=$&guard2
+  meas tran after find v(cmpout) at=$&capture2
   let decided = after gt half
   let held = (before gt half) eq preset
-  if (decided ne expect) or (held eq 0)
-    let count = $wrong + 1
-    set wrong = "$&count"
+
+  * fire instant after the falling edge at the comparator's CLK pin, forced to
+  * 5 ns when fire never rises
+  meas tran clock_fall when v(clk)=$&half fall=1 from=$&fall2
+  let forced = v(xcmp.fire)/supply + (time ge (clock_fall + 5e-9))
+  meas tran fire_at when forced=0.5 rise=1 from=$&clock_fall
+  let fire_ns = 1e9*(fire_at - clock_fall)
+  if fire_ns gt fire_worst
+    let const.fire_worst = fire_ns
+  end
+  if fire_ns lt fire_best
+    let const.fire_best = fire_ns
   end
 
-  * fire instant, forced to cross 5 ns late when fire never rises
-  let forced = v(xcmp.fire)/$supply + (time ge (fall2 + 5e-9))
-  meas tran fire_at when forced=0.5 rise=1 from=$&fall2
-  let fire_ns = 1e9*(fire_at - fall2 - 0.05e-9)
-  if fire_ns gt $fire_worst
-    set fire_worst = "$&fire_ns"
-  end
-  if fire_ns lt $fire_best
-    set fire_best = "$&fire_ns"
-  end
-
-  * decision time, forced to cross at the sampling edge when CMP_OUT does
-  * not flip the expected way
-  let toward = expect*v(cmpout)/$supply + (1 - expect)*(1 - v(cmpout)/$supply)
-  let forced_out = toward*(time ge fire_at) + (time ge sample2)
-  meas tran flip_at when forced_out=0.5 rise=1 from=$&fall2
-  let decision_ns = 1e9*(flip_at - fire_at)
-  if decision_ns gt $decision_worst
-    set decision_worst = "$&decision_ns"
-  end
+  * decision time from the same falling edge to CMP_OUT at the capture flop,
+  * forced to the capture edge when CMP_OUT does not flip the expected way
+  let toward = expect*v(cmpout)/supply + (1 - expect)*(1 - v(cmpout)/supply)
+  let forced_out = toward*(time ge fire_at) + (time ge capture2)
+  meas tran flip_at when forced_out=0.5 rise=1 from=$&clock_fall
+  let decision_ns = 1e9*(flip_at - clock_fall)
+  let level_uv = 1e6*(level - start_level)
+  let delta_uv = 1e6*$delta
+  echo step $&delta_uv $&preset $&level_uv $&expect $&decided $&held $&decision_ns
 
   * kick of fire 2 and its precharge at the integrator output and at VTF
   let kick_from = fire_at - 0.2e-9
@@ -201,56 +275,97 @@ foreach delta 1e-3 -1e-3 1e-2 -1e-2 1e-4 -1e-4 1e-5 -1e-5 1e-6 -1e-6
   let up = vtf_max - vtf_rest
   let down = vtf_rest - vtf_min
   let kick_ref = 500*(up + down + abs(up - down))
-  if kick gt $kick_worst
-    set kick_worst = "$&kick"
+  if kick gt kick_worst
+    let const.kick_worst = kick
   end
-  if kick_ref gt $kick_ref_worst
-    set kick_ref_worst = "$&kick_ref"
+  if kick_ref gt kick_ref_worst
+    let const.kick_ref_worst = kick_ref
   end
 
-  * residue at fire 3: filtered difference plus preamplifier output over gain
+  * residue before fire 3: filtered difference plus preamplifier output over
+  * gain
   let seen_difference = v(xcmp.seen) - v(xcmp.seenref)
   let pre_difference = v(xcmp.pren) - v(xcmp.prep)
   meas tran seen_before find seen_difference at=$&kick_from
-  meas tran seen_after find seen_difference at=$&fire3_guard
+  meas tran seen_after find seen_difference at=$&guard3
   meas tran pre_before find pre_difference at=$&kick_from
-  meas tran pre_after find pre_difference at=$&fire3_guard
+  meas tran pre_after find pre_difference at=$&guard3
   let seen_residue = abs(seen_after - seen_before)
   let pre_residue = abs(pre_after - pre_before)
-  if $steps eq 0
-    set seen_first = "$&seen_before"
-    set pre_first = "$&pre_before"
-    set seen_residue_first = "$&seen_residue"
-    set pre_residue_first = "$&pre_residue"
+  if steps eq 0
+    let const.seen_first = seen_before
+    let const.pre_first = pre_before
+    let const.seen_residue_first = seen_residue
+    let const.pre_residue_first = pre_residue
   else
-    if $steps eq 1
-      let gain = (pre_before - $pre_first)/(seen_before - $seen_first)
-      set gain = "$&gain"
-      let first = ($seen_residue_first + $pre_residue_first/gain)/lsb
-      set settle_worst = "$&first"
+    if steps eq 1
+      let const.gain = (pre_before - pre_first)/(seen_before - seen_first)
+      let const.settle_worst = (seen_residue_first + pre_residue_first/gain)/lsb
     end
-    let settle = (seen_residue + pre_residue/$gain)/lsb
-    if settle gt $settle_worst
-      set settle_worst = "$&settle"
+    let settle = (seen_residue + pre_residue/gain)/lsb
+    if settle gt settle_worst
+      let const.settle_worst = settle
     end
   end
-  let count = $steps + 1
-  set steps = "$&count"
 
   destroy all
   setplot const
+  let steps = steps + 1
 end
 
-let decision_ns_max = $decision_worst
-let fire_ns = $fire_worst
-let fire_ns_min = $fire_best
-let wrong_decisions = $wrong
-let kick_mv = $kick_worst
-let kick_ref_mv = $kick_ref_worst
-let settle_lsb = $settle_worst
-let offset_mv = 1e3*($input_level - $trip)
-let preamp_gain = $gain
-print decision_ns_max fire_ns fire_ns_min wrong_decisions
-print kick_mv kick_ref_mv settle_lsb offset_mv preamp_gain
+* CMP_EN setup
+* Fire 1 alone, at the start level with the integrator held in reset. The
+* first run launches CMP_EN on the rising edge of slot 4 and sets the
+* reference fire instant, and seven more bisect the launch for the latest one
+* that keeps the fire within 10 ps of it (to 31 ps of launch time).
+alter @elaunch[gain] = 0
+alter @eshift[gain] = 1
+alter vfine dc = start_level
+alter vcoarse dc = start_level + 2e-3
+alter @vreset[pwl] = [ 0 $&supply 1e-6 $&supply ]
+alter @vdata[pwl] = [ 0 $&supply 1e-6 $&supply ]
+alter @vclock[pwl] = [ 0 0 25e-9 0 25.1e-9 $&supply 28.125e-9 $&supply 28.225e-9 0 ]
+let early = 25e-9
+let late = 29e-9
+let fire_reference = 0
+let run = 0
+while run lt 8
+  if run eq 0
+    let shift = early
+  else
+    let shift = (early + late)/2
+  end
+  alter @vshift[pulse] = [ 0 $&supply $&shift 0.1e-9 0.1e-9 1e-6 2e-6 ]
+  tran 1n 33.5n 0 4n
+  meas tran clock_fall when v(clk)=$&half fall=1 from=$&fall1
+  meas tran enable_rise when v(cmpen)=$&half rise=1 from=10e-9
+  let forced = v(xcmp.fire)/supply + (time ge (clock_fall + 5e-9))
+  meas tran fire_at when forced=0.5 rise=1 from=$&clock_fall
+  let fire_ns = 1e9*(fire_at - clock_fall)
+  let lead_ns = 1e9*(clock_fall - enable_rise)
+  let shift_ns = 1e9*shift
+  echo setup $&shift_ns $&lead_ns $&fire_ns
+  if run eq 0
+    let const.fire_reference = fire_ns
+  else
+    if abs(fire_ns - fire_reference) le 0.01
+      let const.early = shift
+    else
+      let const.late = shift
+    end
+  end
+  destroy all
+  setplot const
+  let run = run + 1
+end
+
+let fire_ns = fire_worst
+let fire_ns_min = fire_best
+let kick_mv = kick_worst
+let kick_ref_mv = kick_ref_worst
+let settle_lsb = settle_worst
+let offset_mv = 1e3*(input_level - trip0)
+let preamp_gain = gain
+print fire_ns fire_ns_min kick_mv kick_ref_mv settle_lsb offset_mv preamp_gain
 .endc
 .end

@@ -2,8 +2,8 @@
 # ============================================================================
 # power_total.py   analog plus sequencer power of a conversion
 # ============================================================================
-"""Adds the sequencer's power from OpenSTA to the analog power that the power
-deck printed, and prints logic_uw and total_uw."""
+"""Adds the routed sequencer's power from OpenSTA to the analog power that the
+power deck printed, and prints logic_uw and total_uw."""
 
 import os
 import re

@@ -76,13 +76,13 @@ XCLATCHN      latchn       VSS          cap_cmim w=5.2u l=5.2u
 *
 * The chain runs only around a decision. While CMP_EN is low and the slave
 * holds 0, chainoff is high, the chain rests as in the high phase of CLK and
-* the master latch stays open. CMP_EN rises just after the falling edge of
-* slot 6 (the sequencer's flops launch on that edge), which starts the chain
-* as that edge would, so the delayed edge still follows the unit's turn-off by
-* the replica and margin. The falling edge of slot 7 takes CMP_EN = 0 in and
-* the chain rests again. The chain toggled every slot before: 11 uA of the
-* comparator's 15 uA, and with its clock held low a 0.9 us converter run took
-* 35 % fewer Newton iterations (design notes 1.10).
+* the master latch stays open. CMP_EN rises on the rising edge of slot 4,
+* half a slot ahead of the falling edge, so the chain starts on that edge and
+* the delayed edge follows the unit's turn-off by the replica and margin. A
+* CMP_EN that rose after the falling edge would start the chain itself and
+* delay the fire by its lateness. The falling edge of slot 5 takes CMP_EN = 0
+* in and the chain rests again. The chain toggled every slot before: 11 uA of
+* the comparator's 15 uA (design notes 1.10).
 XMRCKN1       rclockb      CLK          VSS          VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 XMRCKP1       rclockb      CLK          VDD          VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XMRCKN2       rclock       rclockb      VSS          VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
@@ -122,8 +122,8 @@ XMDLYBN       delayb       delay        VSS          VSS  sg13_lv_nmos w=0.3u  l
 XMDLYBP       delayb       delay        VDD          VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * CMP_EN is taken on the delayed edge, so the latch evaluates from about
-* 1.5 ns after the falling edge of slot 6 until the same point of slot 7,
-* after CMP_OUT has been sampled.
+* 1.5 ns after the falling edge of slot 4 until the same point of slot 5, and
+* the output latch holds the decision until the next fire.
 XMMASTN       CMP_EN       delayb       master       VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMMASTP       CMP_EN       delay        master       VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMMASTIN      masterb      master       VSS          VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

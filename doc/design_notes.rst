@@ -527,3 +527,118 @@ converter runs, and every conversion gave a code: fullscale 915, 913 and 941
 at tt, ss_cold and ff_hot, linearity midscale errors of 0.0, 0.0 and 0.5 LSB,
 input offset 0.091 to 0.52 LSB over ten samples at 110 C with ZERO 11 to 37
 counts, power 252.0 uW (README).
+
+1.11 Comparator hand-off
+------------------------
+
+The failures met while the comparator's decision was handed to the
+sequencer with margin are listed below. Figures come from ``signoff sim``
+runs of this landing unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At ss, 1.08 V, 110 C the 5 uA conversion raised ZERR, and FINE ran
+       0 counts (flagged code 896 for a charge of 927.9 LSB, fullscale deck
+       at 905dded).
+     - The comparator fired after the falling edge of slot 6, and CMP_OUT
+       was sampled on the falling edge of slot 7 straight into the phase,
+       count and flag flops. The decision on 1 uV ended 6.2 ns after the
+       edge against 6.25 ns to the sampling edge, before any setup or the
+       launch of CMP_EN, so every decision was read a count late. ZERR came
+       from the check at the end of RESET, which read the output latch's
+       state from power-up.
+     - CMP_OUT goes into one capture flop on the rising edge of slot 7 and
+       every next-state term reads that flop. The comparator fires after
+       the falling edge of slot 4, the code sum and the 1023 compare are
+       registered in DONE, every RESET count decides, and START and the
+       release of RST_N pass two flops.
+   * - With the fire after slot 5 and CMP_EN launched on the falling edge
+       by the kit's flop, the slowest decision at ss_cold reached the
+       capture flop 9.15 ns after the launching clock, -0.62 ns of margin
+       against the capture edge less the slow Liberty's setup, and the fire
+       came 3.26 ns after the falling edge against 3.1 ns (comparator
+       bench with the kit flop, scratch runs of this landing).
+     - The comparator's replica chain starts on CMP_EN's rise, so the
+       flop's 0.49 ns clock-to-output added to the fire instant. The NOR
+       output latch and output stage then took 2.9 ns for a 0 to 1
+       decision and 4.1 ns for 1 to 0.
+     - CMP_EN rises on the rising edge half a slot ahead of the falling
+       edge, so the chain follows CLK as its replica intends, and the fire
+       moved one slot earlier to after slot 4, which gives the decision
+       15.6 ns to the capture edge. Three coarse slots then follow the
+       decision (1.12).
+   * - The trip point appeared to move 0.1 to 0.2 mV with the decision
+       that the latch held.
+     - The comparator bench preset the latch with V_TC 20 mV away, which
+       moved the tail current and the kick on V_TF at the REF_SEL change,
+       and its operating point sometimes left the slave latch of the fire
+       path half way, so the comparator fired at random in the first
+       nanosecond. ``$&`` substitution also rounded the input levels to
+       about 1 uV.
+     - Presets at 2 mV, an ``.ic`` on every latch, and input levels kept
+       as vectors. The two trip points now lie within 0.08 LSB of each
+       other at the three corners (comparator bench).
+   * - A user who drops START on VALID aborted the next conversion in its
+       RESET, so every later single conversion took the long reset.
+     - VALID now follows DONE and START passes two flops, so the drop
+       reaches the phase machine in the next RESET, and every abort set
+       the long reset.
+     - An abort in RESET passes on only that RESET's own length, because
+       RESET has held the capacitor at its reset level.
+
+1.12 Range plan with three coarse slots after the decision
+----------------------------------------------------------
+
+With the fire after the falling edge of slot 4, three coarse slots (12 LSB)
+follow the decision in its count, so P = 3 in the lines of the range plan.
+The coarse overshoot o was measured again with this timing (fullscale, 5 uA,
+``signoff sim`` at 1713f32, schematic blocks with the extracted array and
+amplifier):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - o (LSB)
+     - Code
+     - Charge (LSB)
+     - n_c
+     - n_f
+   * - tt
+     - -17.78
+     - 916
+     - 915.25
+     - 27
+     - 52
+   * - ss_cold
+     - -19.97
+     - 916
+     - 914.19
+     - 27
+     - 52
+   * - ff_hot
+     - -16.95
+     - 937
+     - 937.48
+     - 28
+     - 41
+
+With k from 0.80 to 1.24 the lines are:
+
+- one coarse count: 0.80 S minus 32 at least 4, so S at least 45
+- two or more: 0.80 S + o_min minus 12 minus 32 at least 4
+- 1.24 S + o_max minus 12 at most 92
+
+S = 94 LSB meets both for o from -27.2 to -12.6 LSB, which holds the three
+corners above and the -24.1 LSB measured at ss, 1.08 V, 110 C on the second
+circuit with a margin of 3 LSB. V_CMR less V_TC is therefore S less Z =
+68 LSB (33.2 mV, 98.4 um of rppd in cdsadc_vref). The earlier overshoot of
+the second circuit (-17.8 to -21.0 LSB, fire after slot 6, S = 78) is kept
+in 1.8. The make crossings record in the README gives o, n_c and n_f at the
+six crossings.

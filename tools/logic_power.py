@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ============================================================================
-# logic_power.py   sequencer power from Liberty with conversion activity
+# logic_power.py   sequencer power of the routed netlist, conversion activity
 # ============================================================================
-"""Synthesise cdsadc_seq onto the typical Liberty, simulate one full-scale
-conversion on the netlist, and let OpenSTA turn the VCD into power."""
+"""Route cdsadc_seq with flow/flow.py, simulate one full-scale conversion on
+the routed netlist with its typical delays, and let OpenSTA turn the VCD and
+the SPEF into power."""
 
 import argparse
 import os
@@ -19,10 +20,12 @@ FULL_SCALE_NA   = 5000.0
 FULL_SCALE_CODE = 896
 CODE_TOLERANCE  = 1
 
-RTL       = ROOT / "rtl" / "cdsadc_seq.sv"
+FLOW      = ROOT / "flow" / "flow.py"
 TESTBENCH = [ROOT / "rtl" / "tb" / "cdsadc_frontend_model.sv",
              ROOT / "rtl" / "tb" / "cdsadc_seq_power_tb.sv"]
+TB_TOP    = "cdsadc_seq_power_tb"
 TB_SCOPE  = "cdsadc_seq_power_tb/dut"
+ROUTED    = Path("results") / "ihp-sg13g2" / "cdsadc_seq" / "base"
 
 
 class PowerError(RuntimeError):
@@ -91,6 +94,56 @@ def parse_conversion(log):
     return int(match.group(1)), int(match.group(2)), int(match.group(3))
 
 
+def check_annotation(log):
+    """Icarus reports SDF entries it could not apply; timing checks are
+    never simulated and are the only warning allowed."""
+    errors = [line for line in log.splitlines() if line.startswith("SDF ERROR")]
+    if errors:
+        raise PowerError(f"{len(errors)} SDF entries not applied, first: {errors[0]}")
+    if not re.search(r"^VCD info: dumpfile", log, re.M):
+        raise PowerError("the netlist simulation opened no VCD")
+
+
+# ----------------------------------------------------------------------------
+# Plain names
+# ----------------------------------------------------------------------------
+# Icarus's SDF reader splits escaped names at their dots, so the routed
+# netlist and its SPEF get plain names, each character outside [A-Za-z0-9_]
+# written as _hh_ with its code.
+ESCAPED = re.compile(r"\\(\S+)(?=\s)")
+
+
+def plain_name(name):
+    return re.sub(r"[^A-Za-z0-9_]", lambda match: f"_{ord(match.group()):02x}_", name)
+
+
+def plain_verilog(text):
+    escaped = set(ESCAPED.findall(text))
+    plain = {plain_name(name) for name in escaped}
+    words = set(re.findall(r"\b[A-Za-z_][A-Za-z0-9_]*\b", ESCAPED.sub(" ", text)))
+    if len(plain) != len(escaped) or plain & words:
+        raise PowerError("plain names of the routed netlist collide")
+    return ESCAPED.sub(lambda match: plain_name(match.group(1)), text)
+
+
+def plain_spef(text):
+    lines = []
+    in_map = False
+    for line in text.splitlines():
+        if line.startswith("*NAME_MAP"):
+            in_map = True
+        elif in_map and line.strip() and not re.match(r"\*\d+ ", line):
+            in_map = False
+        if in_map and re.match(r"\*\d+ ", line):
+            key, name = line.split(" ", 1)
+            name = re.sub(r"\\(.)", r"\1", name)
+            line = f"{key} {plain_name(name)}"
+        elif "\\" in line:
+            raise PowerError(f"escaped name outside the SPEF name map: {line!r}")
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 # ----------------------------------------------------------------------------
 # Steps
 # ----------------------------------------------------------------------------
@@ -106,38 +159,55 @@ def run(command, log_path, cwd):
     return result.stdout
 
 
-def synthesise(out, files):
-    liberty = files["liberty"]
-    script = "\n".join([
-        f"read_slang {RTL}",
-        "synth -top cdsadc_seq -flatten",
-        f"dfflibmap -liberty {liberty}",
-        "opt_merge",
-        f"abc -liberty {liberty}",
-        "opt_clean",
-        "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
-        "setundef -zero",
-        "splitnets",
-        "opt_clean",
-        f"stat -liberty {liberty}",
-        "write_verilog -noattr -noexpr netlist.v",
+def route(out):
+    """Routed netlist and SPEF from the flow, run in a folder of its own."""
+    run([sys.executable, str(FLOW), "--flow-only", "--out", str(out / "flow")],
+        out / "flow.stdout", ROOT)
+    results = out / "flow" / ROUTED
+    (out / "routed.v").write_text(plain_verilog((results / "6_final.v").read_text()))
+    (out / "routed.spef").write_text(plain_spef((results / "6_final.spef").read_text()))
+
+
+def design_script(files, *lines):
+    return "\n".join([
+        f"read_liberty {files['liberty']}",
+        "read_verilog routed.v",
+        "link_design cdsadc_seq",
+        f"create_clock -name clk -period {CLOCK_PERIOD_NS} [get_ports CLK]",
+        "read_spef routed.spef",
+        "set_propagated_clock [all_clocks]",
+        *lines,
+        "exit",
     ]) + "\n"
-    (out / "synth.ys").write_text(script)
-    log = run(["yosys", "-q", "-l", "yosys.log", "-s", "synth.ys"],
-              out / "yosys.stdout", out)
-    netlist = out / "netlist.v"
-    if not netlist.is_file() or "sg13g2_" not in netlist.read_text():
-        raise PowerError("yosys wrote no mapped netlist")
-    return log
+
+
+def write_sdf(out, files):
+    (out / "sdf.tcl").write_text(design_script(
+        files, "write_sdf -include_typ -no_timestamp -no_version routed.sdf"))
+    run(["sta", "-no_init", "-exit", "sdf.tcl"], out / "sdf.log", out)
+    # Icarus cannot read the header's voltage, process and temperature
+    # triples, which carry no delay
+    lines = (out / "routed.sdf").read_text().splitlines()
+    kept = [line for line in lines
+            if not re.match(r"\s*\((VOLTAGE|PROCESS|TEMPERATURE) ", line)]
+    if not any("IOPATH" in line for line in kept):
+        raise PowerError("OpenSTA wrote an SDF without cell delays")
+    (out / "routed.sdf").write_text("\n".join(kept) + "\n")
+    (out / "annotate.v").write_text(
+        "module routed_sdf;\n"
+        f"  initial $sdf_annotate(\"routed.sdf\", {TB_TOP}.dut);\n"
+        "endmodule\n")
 
 
 def simulate(out, files):
-    command = ["iverilog", "-g2012", "-o", "power.vvp", "netlist.v",
+    command = ["iverilog", "-g2012", "-gspecify", "-ginterconnect",
+               "-o", "power.vvp", "routed.v", "annotate.v",
                str(files["udp"]), str(files["models"])]
     command += [str(path) for path in TESTBENCH]
     run(command, out / "iverilog.log", out)
     log = run(["vvp", "-n", "power.vvp", f"+iin_na={FULL_SCALE_NA}",
                "+vcd=activity.vcd"], out / "vvp.log", out)
+    check_annotation(log)
     code, ovr, zerr = parse_conversion(log)
     if abs(code - FULL_SCALE_CODE) > CODE_TOLERANCE or ovr or zerr:
         raise PowerError(f"netlist converted {FULL_SCALE_NA} nA to code {code} "
@@ -148,16 +218,8 @@ def simulate(out, files):
 
 
 def report_power(out, files):
-    script = "\n".join([
-        f"read_liberty {files['liberty']}",
-        "read_verilog netlist.v",
-        "link_design cdsadc_seq",
-        f"create_clock -name clk -period {CLOCK_PERIOD_NS} [get_ports CLK]",
-        f"read_vcd -scope {TB_SCOPE} activity.vcd",
-        "report_power",
-        "exit",
-    ]) + "\n"
-    (out / "power.tcl").write_text(script)
+    (out / "power.tcl").write_text(design_script(
+        files, f"read_vcd -scope {TB_SCOPE} activity.vcd", "report_power"))
     report = run(["sta", "-no_init", "-exit", "power.tcl"],
                  out / "sta.log", out)
     parse_annotation(report)
@@ -173,14 +235,15 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     try:
         files = kit_files()
-        synthesise(out, files)
+        route(out)
+        write_sdf(out, files)
         code = simulate(out, files)
         total_w = report_power(out, files)
-    except PowerError as error:
+    except (PowerError, OSError) as error:
         print(f"logic_power: {error}", file=sys.stderr)
         return 1
 
-    print(f"logic_power: netlist converted {FULL_SCALE_NA:.0f} nA to code {code}",
+    print(f"logic_power: routed netlist converted {FULL_SCALE_NA:.0f} nA to code {code}",
           file=sys.stderr)
     print(f"logic_uw = {total_w * 1e6:.2f}")
     return 0
