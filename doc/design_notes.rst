@@ -642,3 +642,47 @@ circuit with a margin of 3 LSB. V_CMR less V_TC is therefore S less Z =
 the second circuit (-17.8 to -21.0 LSB, fire after slot 6, S = 78) is kept
 in 1.8. The make crossings record in the README gives o, n_c and n_f at the
 six crossings.
+
+1.13 Sequencer flow and power
+-----------------------------
+
+The failures met while the sequencer was taken through the kit's stock
+OpenROAD flow and its power taken from the routed netlist are listed below
+(flow and power benches of this landing).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - OpenROAD stopped on an assertion in timing-driven global placement.
+     - The count clock was a generated clock with ``-edges`` alone on the
+       gate's output.
+     - The gated clocks are generated with ``-combinational`` as well.
+   * - The captured bit reached the EN flop with 0.64 ns of slack at the
+       slow corner against the 1 ns wanted.
+     - About 2.2 ns of logic from the decision to EN's D pin (nine cells).
+     - ``SETUP_SLACK_MARGIN = 1.0`` in the flow's repair, which gives
+       1.36 ns. Computing each next-state term for both values of the
+       decision from registers, so that the bit passes a single mux, would
+       do it in the RTL and was not tried.
+   * - The CMP_EN flop's path from the count-rate state was the worst setup
+       path (0.69 ns), and the flow added cells on it.
+     - The state launches on the falling edge of slot 7 and CMP_EN reads it
+       on the rising edge of slot 4, 28.1 ns later, but the timer took the
+       next fire-clock edge, 3.1 ns later.
+     - A multicycle of 5 for setup and 4 for hold from the count clock to
+       the fire clock, with its reason beside it in the SDC.
+   * - The routed netlist's delays could not be read into Icarus.
+     - Icarus's delay-file reader splits escaped names at their dots.
+     - The netlist and SPEF names are rewritten to plain ones, with a check
+       for collisions.
+   * - Logic power read 360 uW from the routed netlist, about 485 uW in
+       all against 400.
+     - The clock tree builder used its default large buffers on the gated
+       160 MHz clocks.
+     - ``CTS_BUF_LIST = sg13g2_buf_2``: 258 uW, and 244 uW once the slot
+       clock passed only the falling edges of slots 7 and 0 (total
+       368 uW at tt).

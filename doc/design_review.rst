@@ -101,7 +101,10 @@ run that covers it, with its status on the first transistor-level circuit.
      - Bridges use 100 ps edges. EN is launched on the falling edge of CLK,
        so it settles while the per-unit latch is open.
      - ratio bench; flow slack rows.
-     - Bridges and launch edge built. Flow not built yet (pending).
+     - Met. The flow times EN against the handoff bench's window (at most
+       2.62 ns and at the earliest 0.33 ns after the falling edge, ss_cold)
+       and routes with no violation; worst hold slack 0.080 ns, on EN at
+       the fast corner (flow bench, CI).
 
 2. Second review
 ================
@@ -130,7 +133,10 @@ A second reading of the plan raised the case below. It holds for the plan.
        corner (EN within the 3.125 ns low phase less the latch set-up), and
        the slack rows must include these port paths.
      - flow bench (setup and hold slack with port budgets).
-     - Not built yet. Listed in signoff/pending under flow_port_budgets.
+     - Met. flow/cdsadc_seq.sdc takes CMP_OUT's arrival from the
+       comparator bench and the EN and CMP_EN windows from the handoff
+       bench, and the flow's setup and hold slack cover these port paths
+       (0.864 and 0.080 ns worst, flow bench, CI).
 
 3. Review of the first circuit
 ==============================
@@ -195,8 +201,8 @@ its status on the present circuit.
        when k S is under 36 LSB, so code 31 never appears.
      - S at least 45 LSB, FINE limit 96.
      - make sweep converts charges of 40 to 52 LSB at tt; coarse_landing_min.
-     - S = 78 meets the line. make sweep was not run in this landing
-       (pending).
+     - S = 94 meets the line (design notes 1.12). make sweep was not run
+       in this landing (sweep_record).
    * - R13
      - medium
      - About 150 us of whole-circuit simulation at 52 to 87 CPU seconds a
@@ -205,8 +211,9 @@ its status on the present circuit.
        clocked references.
      - .ci/run prints its CPU time; README table of simulated time and
        rate per bench.
-     - Not met. The clean-clone run at 75fe0c7, the first with every
-       converter run finished, took 361.1 CPU minutes (2979 s wall).
+     - Not met. The clean-clone run at 9df7ef0 took 347.7 CPU minutes
+       (3828 s wall, two crossing runs beside it), and the one at 75fe0c7
+       361.1 (2979 s).
        Converter runs take 135 to 226 seconds a simulated microsecond with
        eight at once (README table); the comparator's replica chain now
        runs only around a decision (35 % fewer Newton iterations in a cut
@@ -221,15 +228,11 @@ its status on the present circuit.
        a fire delay from a replica of the unit gate path.
      - comparator bench (fire_ns) at three corners; overshoot_lsb in every
        whole-converter run.
-     - Built. fire_ns 1.81, 2.83 and 1.50 ns at tt, ss_cold and ff_hot
-       (CI run at 75fe0c7) against 3.1 ns; the chain now starts from
-       CMP_EN, which follows the falling edge by the sequencer's delay.
-       The overshoot keeps one sign at every corner run. The fire and the
-       decision on the bench's 1 uV step end 5.97, 6.17 and 6.10 ns after
-       the falling edge at tt, ss_cold and ff_hot, against 6.25 ns to the
-       sampling edge (design notes 1.10). At the crossed corner ss_hot_low
-       the fire comes 3.16 ns after the edge, over its 3.1 ns (pending,
-       crossed:comparator).
+     - Met. CMP_EN now rises half a slot ahead of the falling edge, so the
+       chain starts on CLK. fire_ns 1.65, 2.67 and 1.34 ns at tt, ss_cold
+       and ff_hot (CI) and 1.07 to 2.99 ns at the six crossings, against
+       3.1 ns. The overshoot keeps one sign at every corner and crossing
+       (-15.3 to -22.9 LSB).
    * - R15
      - low
      - k spans 0.806 to 1.231 and e reaches 13.3 LSB, and no run covered
@@ -269,15 +272,145 @@ its status on the present circuit.
        every latch loop of the comparator (40 fF on the StrongARM outputs,
        50 fF on the NOR latch, 20 fF on the master and slave nodes), steps
        of at most 0.1 ns in the converter benches, and a replica chain that
-       runs only around a decision. The comparator bench still reads 2 to 4
-       wrong near-balance steps (R17's own row, comparator_decisions,
-       pending), and make sweep was not run (pending).
+       runs only around a decision. The comparator bench reads no wrong
+       step at the three corners and the six crossings, now that each step
+       stands on the trip point of its preset (R24). make sweep was not run
+       in this landing (sweep_record).
    * - R18
      - medium
      - The comparator kicked the integrator output by about 45 mV in every
        FINE count.
      - Filtered inputs and a preamplifier between OUT and the latch.
      - comparator bench (kick_mv, kick_ref_mv, settle_lsb); offset bench.
-     - Built. kick_mv 0.22, 0.12 and 0.34 mV and settle_lsb 0.146, 0.209
-       and 0.112 at tt, ss_cold and ff_hot (comparator bench, CI run at
-       75fe0c7); ss_cold misses 0.2 LSB (pending).
+     - Met at the three corners. kick_mv 0.32, 0.17 and 0.34 mV and
+       settle_lsb 0.120, 0.134 and 0.036 at tt, ss_cold and ff_hot (CI).
+       At ss, 1.32 V, 0 C settle reads 0.260 LSB against 0.2
+       (crossed:comparator).
+
+4. Review of the second circuit
+===============================
+
+The second circuit met every transistor row at the three locked corners,
+but failed at ss, 1.08 V, 110 C. Its landed project was read block by block
+by two reviewers with no part in it, and the revised hand-off was read by a
+third. Each finding is entered with the test or run that covers it and its
+status on the circuit of this landing. Figures marked CI come from the
+clean-clone run recorded in the README; figures marked crossings come from
+``tools/crossings.py`` on the same circuit (README section 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 22 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - R19
+     - high
+     - At ss, 1.08 V, 110 C every decision reached the sequencer after its
+       sampling edge, so FINE read 0 counts and ZERR was raised (flagged
+       896 for a charge of 927.9 LSB at 905dded). CMP_OUT also fed the
+       state flops directly.
+     - One capture flop on the rising edge of slot 7 feeds every
+       next-state term. The comparator fires after the falling edge of
+       slot 4 from a CMP_EN launched on the rising edge half a slot ahead,
+       which gives the decision 15.625 ns (design notes 1.11).
+     - comparator_margin at three corners; fullscale, ratio and comparator
+       at the six crossings; logic bench cases with CMP_OUT changing at the
+       capture edge; flow slack on CMP_OUT with its arrival from the
+       comparator bench.
+     - Met. Decision margin 10.36, 5.11 and 11.69 ns at tt, ss_cold and
+       ff_hot (CI, schematic comparator with kit flops) and 5.78 ns at ss,
+       1.08 V, 110 C (crossings), against 1 ns. The 5 uA conversion there
+       gives 932 with no flag (crossings). CMP_OUT slack 5.59 ns at the
+       slow corner (flow, routed).
+   * - R20
+     - high
+     - ZERO ran 11 to 37 counts over ten offset samples, so e has a sigma
+       near 8 LSB and four sigma leaves the ZERO lines.
+     - At least 100 block-level mismatch samples measure e, and its
+       dominant term is cut.
+     - A make target of 100 samples with a named seed; the model's e term.
+     - Open. Not built in this landing (signoff/pending, zero_spread); the
+       ten offset samples of CI still print ZERO counts.
+   * - R21
+     - medium
+     - The ratio read -0.543 and -0.663 LSB at two crossings at 1.08 V,
+       110 C, no mismatch.
+     - Find whether the bench or the circuit causes it, and mend it.
+     - ratio at the six crossings.
+     - Open. The crossings read -0.514 LSB at ff, 1.08 V, 110 C and -0.639
+       LSB at tt, 1.08 V, 110 C with slow resistors and fast capacitors
+       (crossed:ratio in signoff/pending); the drawn gates take it up.
+   * - R22
+     - medium
+     - cdsadc_unitgate sets every pulse edge but stays schematic with
+       estimated loads.
+     - Draw it with the same layout script, with a layout key and a row.
+     - signoff's DRC and LVS; ratio_error on the extracted gates.
+     - Open. Not drawn in this landing (unitgate_layout).
+   * - R23
+     - medium
+     - The converter's options were never compared with a tight run, and
+       five option sets moved the 5 uA code from 911 to 915.
+     - Find where the charge converges with a series of tighter runs, then
+       use one option set for the model and the agreement bench.
+     - A recorded series of tight fullscale runs at tt.
+     - Open. Not run in this landing (option_convergence).
+   * - R24
+     - high
+     - The trip point moves with the held decision, so a 1 uV step on the
+       other side never flipped and read as late.
+     - The trip point is found from each preset, each step stands on its
+       own trip point, and the distance gets its own bound.
+     - comparator bench: comparator_decisions, comparator_trip_distance.
+     - Met. No wrong decision at the three corners or the six crossings.
+       The trip points lie 0.028, 0.074 and 0.006 LSB apart at tt,
+       ss_cold and ff_hot (CI) and at most 0.100 LSB at the crossings. The
+       0.1 to 0.2 mV seen before came from the bench's 20 mV presets
+       (design notes 1.11).
+   * - R25
+     - high
+     - The model and agreement benches add about 45 CPU minutes to a CI
+       that already took 309 to 361 against 180.
+     - The agreement bench may split its currents into parallel decks; the
+       CPU budget stays open.
+     - .ci/run's CPU and wall time in the README.
+     - Open (cpu_budget). The clean-clone run at 9df7ef0 took 347.7 CPU
+       minutes; the logic and flow benches add about 4 CPU minutes and the
+       routed power about 4 more. The model and agreement benches are not
+       built yet.
+   * - R26
+     - high
+     - The range lines left out the coarse slots that follow a decision in
+       its count.
+     - The lines carry 4P, and S is chosen with them.
+     - coarse_landing_min in every converter run; the model's landing
+       grid.
+     - Met on the runs. With P = 3, S = 94 LSB meets the lines for o from
+       -27.2 to -12.6 LSB (design notes 1.12). o read -15.3 to -22.9 LSB
+       and FINE 16 to 68 counts over the three corners and six crossings at
+       5 uA. The model's grid is not built (model_grid).
+   * - R27
+     - medium
+     - The first sequencer spent 2.27 ns of slow-library logic from
+       CMP_OUT through the code sum and the 1023 compare, and START
+       reached many flops without a synchroniser.
+     - Sums and compares are registered in DONE, and START and the release
+       of RST_N pass two flops.
+     - The flow's slack from the captured bit to the state flops at the
+       slow corner; the logic bench.
+     - Met. 1.362 ns from the captured bit to every state flop at the slow
+       corner, routed with a 5 % derate (the flow repairs to a 1 ns setup
+       margin). The logic bench's abort and reset cases pass.
+   * - R28
+     - medium
+     - Options compared on the code can leave the agreement row 2 LSB
+       out.
+     - Options are compared on the printed charge, within 0.25 LSB of a
+       reltol 1e-4, chgtol 1e-14 run.
+     - The recorded tight run against the CI options.
+     - Open. Not run in this landing (option_convergence).

@@ -56,78 +56,160 @@ The analog core (cdsadc_core) has the ports listed in the following table.
 | IN_SEL | in | 1 steers IIN to the summing node, 0 to the dump buffer |
 | INT_RST | in | 1 shorts the integrating capacitor |
 | REF_SEL | in | 0 selects V_TC, 1 selects V_TF |
-| CMP_EN | in | raised just after a falling edge of CLK for one slot: the comparator fires 1.5 to 2.8 ns after that edge, and its replica chain runs only then |
-| CMP_OUT | out | 1 when the integrator output is above the selected threshold |
+| CMP_EN | in | raised on a rising edge of CLK for one slot: the comparator fires 1.1 to 3.0 ns after the falling edge that follows, and its replica chain runs only then |
+| CMP_OUT | out | 1 when the integrator output is above the selected threshold, held until the next fire |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 The sequencer (cdsadc_seq) takes CLK, RST_N, START and CMP_OUT and drives the
-core inputs, CODE[9:0], VALID, OVR and ZERR. A conversion starts on the count
-after START is seen high and repeats while START stays high. Dropping START
-ends the conversion at the next count with INT_RST held. The phases are RESET
-(3 counts, 6 after OVR, ZERR or an aborted conversion), ZERO (up to 56), INTEGRATE
-(28), COARSE (up to 33), GAP (2), FINE (up to 96) and DONE (1), so a
-conversion never takes more than 222 counts (11.1 us). CODE is 32 n_c + n_f,
-saturated at 1023.
+core inputs, CODE[9:0], VALID, OVR and ZERR. RST_N is asserted at once and
+released through two flops, and START passes two flops on the count clock.
+A conversion starts on the count after START is seen high and repeats while
+START stays high. Dropping START ends the conversion at the count after it is
+seen, with INT_RST held. The phases are RESET (3 counts, 6 after OVR, ZERR or
+a conversion aborted after RESET), ZERO (up to 56), INTEGRATE (28), COARSE
+(up to 33), GAP (2), FINE (up to 96) and DONE (1). DONE forms CODE = 32 n_c +
+n_f, saturated at 1023, and VALID is high for the count after it, with CODE,
+OVR and ZERR changing on its rising edge. The longest conversion is 222
+counts (11.1 us) from RESET to VALID, and up to three counts more from
+START.
 
-The fine threshold V_TF sits Z = 26 LSB above V_CMR and the coarse threshold
-V_TC sits S = 78 LSB below V_TF. Both come from quarter-unit current copies
-through rppd resistors, so in LSB they follow rppd times cap_cmim. S was
-chosen for the comparator's coarse overshoot, which reads the output 18 to
-23 LSB low because its 10 ns input filter lags the coarse ramp.
+The comparator fires after the falling edge of slot 4 of a count (slots are
+numbered from the count boundary, which is the falling edge of CLK that ends
+slot 7). CMP_EN is launched on the rising edge of slot 4, half a slot ahead,
+so the comparator's replica chain starts on the CLK edge and not on the
+sequencer's clock-to-output. CMP_OUT enters one capture flop on the rising
+edge of slot 7, 15.625 ns after the fire's edge, and every next-state term
+reads that flop. The state flops and EN for slot 0 take the falling edge of
+slot 7. Every RESET count decides, so the comparator's output latch holds a
+real reading before the one that counts at the end of RESET. The hand-off
+budgets, counted from the falling edge of CLK at the core and taken into
+flow/cdsadc_seq.sdc, are listed below.
+
+| Signal | Budget | Source |
+|---|---|---|
+| CMP_OUT | settles at most 9.7 ns and changes at the earliest 1.0 ns after the falling edge of slot 4 | comparator bench, 9.68 ns at ss_cold; earliest fire 1.07 ns at ff, 1.32 V, 0 C (make crossings) |
+| CMP_EN rise | at least 0.02 ns before the falling edge of slot 4 | handoff bench, latest rise that keeps the fire within 10 ps, worst of three corners (comparator bench: 0.124 ns at ss_cold) |
+| CMP_EN fall | at most 0.97 ns after the falling edge of slot 5 | handoff bench, ff_hot |
+| EN[3:0] | at most 2.62 ns and at the earliest 0.33 ns after the falling edge | handoff bench, ss_cold (full pulse width) |
+| IN_SEL | within half a slot of the count edge | both edges come from one flop, so the window keeps its 28 counts |
+| INT_RST, REF_SEL | within one slot | the next decision is about 33 ns later |
+
+The fire slot sets how many coarse slots still follow a decision in its count
+(P = 3), and with it the coarse threshold: V_TF sits Z = 26 LSB above V_CMR
+and V_TC sits S = 94 LSB below V_TF. Both come from quarter-unit current
+copies through rppd resistors, so in LSB they follow rppd times cap_cmim. The
+range plan and the measured overshoot behind S are in doc/design_notes.rst
+1.12.
 
 ## 3. Results
 
 The figures below come from the clean-clone run of `.ci/run` at commit
-75fe0c7 on this machine (8 cores, all busy). cdsadc_refarray and cdsadc_amp
-are simulated from their extracted layouts (capacitance only); every other
-block is its schematic with junction areas and estimated wire loads, and the
-sequencer runs in d_cosim. The limits are the specification's. Rows marked
-open stand in signoff/pending. That run ended SIGNOFF FAIL only because the
-pending list still named rows that it met; the list was then written from
-it (e7f713d), and a second clean-clone run of e7f713d is recorded at the end
-of this section.
+9df7ef0 on this machine (8 cores, with two crossing runs of section 4 beside
+it). cdsadc_refarray and cdsadc_amp are simulated from their extracted
+layouts (capacitance only); every other block is its schematic with junction
+areas and estimated wire loads, the comparator bench launches CMP_EN and
+loads CMP_OUT with the kit's own flop at transistor level, and the sequencer
+runs in d_cosim. The logic and flow rows come from the RTL in Icarus and the
+routed sequencer. The limits are the specification's. The run ended SIGNOFF
+PASS for the drawn core and SIGNOFF OPEN for the converter, whose only
+failed rows are inl and model_agreement, which have no model yet and stand in
+signoff/pending. Both planted faults of the converter's configuration were
+caught.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| midscale_linearity (LSB) | within 2 | 0.0 | 0.0 | 0.5 | met |
-| conversion_time (us) | at most 12 | 5.35 | 6.90 | 5.10 | met |
-| fullscale_code | 768 to 1022 | 915 | 913 | 941 | met |
-| fullscale_code_typical | 806 to 986 at tt | 915 | | | met |
+| midscale_linearity (LSB) | within 2 | -0.5 | 0.5 | 0.0 | met |
+| conversion_time (us) | at most 12 | 7.11 | 7.16 | 6.61 | met |
+| fullscale_code | 768 to 1022 | 916 | 916 | 937 | met |
+| fullscale_code_typical | 806 to 986 at tt | 916 | | | met |
 | ratio_error (LSB), 10 samples at tt, extracted array | within 0.5 | -0.055 to 0.086 | | | met |
-| input_offset (LSB), 10 samples at tt, 110 C | within 2 | 0.091 to 0.52 | | | met |
-| power (uW) | at most 400 at tt | 252.0 (125.0 analog, 127.0 logic) | | | met |
+| input_offset (LSB), 10 samples at tt, 110 C | within 2 | 0.257 to 0.652 | | | met |
+| power (uW) | at most 400 at tt | 368.35 (124.35 analog, 244.00 logic) | | | met |
 | phase_margin (deg), worst of 0 and 110 C | at least 55 | 65.0 | 65.9 | 62.2 | met |
 | dumpbuf_phase_margin (deg), worst of 0 and 110 C | at least 55 | 76.4 | 84.3 | 70.5 | met |
+| logic_failures, logic_checked, logic_reset | 0, at least 200, 0 | 0, 235, 0 | | | met |
+| flow_violations, flow_setup_slack (ns), flow_hold_slack (ns) | 0, at least 0, at least 0 | 0, 0.864, 0.080 | | | met |
 | inl, inl_stretch, model_agreement | | | | | open, no model yet |
-| logic_failures, logic_checked, logic_reset | | | | | open, no logic bench yet |
-| flow_violations, flow_setup_slack, flow_hold_slack | | | | | open, no flow yet |
 
-Every conversion of the run gave a code; no run stopped. The linearity runs
-converted 0.3, 2.5 and 4.7 uA to 54, 457 and 860 at tt, 54, 456 and 858 at
-ss_cold and 55, 470 and 884 at ff_hot. The project's own rows on the range
-plan are met in every conversion: ZERO 26 to 28 counts in the fullscale and
-linearity runs and 11 to 37 in the offset samples at 110 C (4 to 52), FINE
-at most 55 counts (at most 92) and at least 13 after the coarse phase. The
-coarse overshoot o reads -18.9 LSB at tt, -21.0 at ss_cold and -17.8 at
-ff_hot.
+The project's own rows are met in every run. They are listed below.
 
-The comparator bench reads kick 0.12 to 0.34 mV (at most 2), fire 1.50 to
-2.83 ns after the falling edge (at most 3.1), systematic offset -0.007 to
-0.035 mV (within 1) and settle 0.146, 0.209 and 0.112 LSB at tt, ss_cold
-and ff_hot; ss_cold misses the 0.2 LSB of its row. Steps of 1 to 100 uV
-read 2 to 4 wrong, since the trip point moves 0.1 to 0.2 mV with the
-previous decision (both open).
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| ZERO counts, fullscale and linearity | 4 to 52 | 27 | 27 to 28 | 27 |
+| ZERO counts, offset samples at 110 C | 4 to 52 | 11 to 39 | | |
+| FINE counts, most | at most 92 | 54 | 61 | 55 |
+| FINE counts after a coarse phase, fewest | at least 4 | 29 | 42 | 20 |
+| comparator_kick (mV) | at most 2 | 0.32 | 0.17 | 0.34 |
+| comparator_settle (LSB) | at most 0.2 | 0.120 | 0.134 | 0.036 |
+| comparator_fire (ns after the falling edge) | at most 3.1 | 1.65 | 2.67 | 1.34 |
+| comparator_offset (mV) | within 1 | -0.040 | -0.091 | -0.013 |
+| comparator_decisions (wrong steps) | 0 | 0 | 0 | 0 |
+| comparator_margin (ns) | at least 1 | 10.36 | 5.11 | 11.69 |
+| comparator_trip_distance (LSB) | at most 0.2 | 0.028 | 0.074 | 0.006 |
 
-The whole-converter runs of the earlier landings stopped with "timestep too
-small" (design review R17). The cause and cure are in doc/design_notes.rst
-1.9 and 1.10: a latch's Newton solve turns singular at a step near 1.5C/gm
-of its loop, and the kit's PSP, run through OSDI, restarts a failed step
-from its diverged iterate. The comparator now has capacitors on every latch
-loop, its replica chain runs only around a decision, and the converter
-benches limit the step to 0.1 ns.
+The conversions of the run are listed below (schematic blocks with the
+extracted array and amplifier). o is the coarse overshoot, the reading error
+of the decision that ends COARSE with the three slots after it taken out.
+
+| Run | Input (uA) | Code | Charge (LSB) | ZERO | n_c | n_f | o (LSB) |
+|---|---|---|---|---|---|---|---|
+| fullscale tt | 5.0 | 916 | 915.26 | 27 | 27 | 52 | -17.8 |
+| fullscale ss_cold | 5.0 | 916 | 914.19 | 28 | 27 | 52 | -20.0 |
+| fullscale ff_hot | 5.0 | 937 | 937.48 | 27 | 28 | 41 | -17.0 |
+| linearity tt | 0.3, 2.5, 4.7 | 54, 457, 861 | 54.15, 457.69, 861.02 | 27 | 0, 13, 26 | 54, 41, 29 | -18.1 |
+| linearity ss_cold | 0.3, 2.5, 4.7 | 54, 458, 861 | 55.34, 457.50, 860.64 | 27 to 28 | 0, 13, 25 | 54, 42, 61 | -19.7 |
+| linearity ff_hot | 0.3, 2.5, 4.7 | 55, 468, 881 | 55.37, 468.67, 881.20 | 27 | 0, 14, 26 | 55, 20, 49 | -17.1 |
+
+The comparator bench finds the trip point from a latch holding 0 and from one
+holding 1, and steps the input 1 uV to 10 mV beyond the trip point that
+applies. The slowest decision, 1 uV below the trip point after a 1, reaches
+the capture flop 4.43, 9.68 and 3.10 ns after the falling edge of slot 4 at
+tt, ss_cold and ff_hot, which leaves the margins of the table before the
+capture edge 15.625 ns later, after the slow Liberty's largest setup of
+sg13g2_dfrbp_1 (0.838 ns). CMP_EN must rise at least 0.063, 0.124 and
+0.022 ns before the falling edge for the fire to stay within 10 ps, against
+2.7 to 2.9 ns with its launch on the rising edge of slot 4.
+
+The sequencer's logic bench runs the RTL once in Icarus against a
+behavioural core whose comparator decides a set delay after the fire. Each
+conversion's code, OVR, ZERR and length in counts are compared with a
+reference that the testbench computes from the charge, the thresholds and
+the conversion sequence. The cases cover 0 uA and the range at three reset
+levels, charges 0.4 LSB either side of every multiple of 32 LSB and 0.3 LSB
+either side of every step of the COARSE count up to its limit, full scale,
+code 1023, over-range by the sum and by the COARSE limit, ZERR from an early
+decision and from the ZERO limit, the FINE limit, COARSE landing above V_TF,
+START dropped and RST_N asserted in every phase, and single decisions whose
+CMP_OUT changes exactly at the capture edge or after it. A decision at the
+capture edge may be read in its own count or one count later, and either is
+accepted. The same run counts every output bit seen as X or Z from the
+power-up reset on; with the reset left out it counts 20 of the 21 output
+bits. The run takes about 20 CPU seconds. The planted fault
+seq_fine_exit_cmp_out ends FINE on CMP_OUT instead of the captured decision
+and is caught by logic_failures.
+
+The sequencer is routed by flow/flow.py through the kit's stock OpenROAD
+flow in 459 cells with no violation, in about 210 s on one core. It is timed
+with one Liberty corner loaded at a time (slow 1.08 V, 125 C and fast
+1.32 V, -40 C), a 5 % derate and the routed SPEF. Its slack figures are
+listed below.
+
+| Figure (ns) | slow | fast |
+|---|---|---|
+| Setup slack | 0.864 | 1.852 |
+| Hold slack | 0.289 | 0.080 |
+| CMP_OUT to the capture flop, setup | 5.594 | |
+| Captured bit to the state flops, setup | 1.362 | |
+
+The power row takes the sequencer from the routed netlist, simulated in
+Icarus with its typical delays and one full-scale conversion's activity, and
+read by OpenSTA with its SPEF (244 uW: sequential 149, clock 71,
+combinational 24). The power bench routes the sequencer again in its own
+folder, because benches share no results.
 
 The drawn blocks pass signoff's DRC and LVS (`signoff run signoff/core.toml`,
-SIGNOFF PASS in the same run). Their own rows are listed below.
+SIGNOFF PASS in the same run), and the planted layout fault is caught by LVS.
+Their own rows are listed below.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -139,56 +221,36 @@ SIGNOFF PASS in the same run). Their own rows are listed below.
 | cdsadc_refarray | 2550.5 | ![cdsadc_refarray](doc/layout_refarray.png) |
 | cdsadc_amp | 5626.4 | ![cdsadc_amp](doc/layout_amp.png) |
 
-Two planted faults stand in the configurations: the dump buffer's Miller
-capacitor cut to a tenth (caught by dumpbuf_phase_margin, 16 to 42 deg in a
-separate run of the patched copy at the three corners) and the reference
-cascode gate drawn without its strap (caught by LVS in the core run). The
-amplifier's Miller fault of the first circuit was dropped, because the
-amplifier is now simulated from its layout and the layout script cannot draw
-the smaller capacitors.
+The run took 3828 s wall and 347.7 CPU minutes, against the budget of 180
+CPU minutes for the whole of CI (open, cpu_budget). The wall time of each
+converter run, taken from the times of its deck and log with ten runs on
+eight cores and so close to its CPU time, is given below.
 
-The clean-clone run at 75fe0c7 took 361.1 CPU minutes (2979 s wall),
-against the budget of 180 CPU minutes for the whole of CI (open, design
-review R13). The table below gives each bench's runs in that run: simulated
-time up to the conversion's VALID, and the wall time of each single-threaded
-ngspice run, taken from the times of its deck and log with eight runs at
-once, so close to its CPU time.
+| Bench | Runs | Wall time per run (s) |
+|---|---|---|
+| linearity | 3 | 3135 (tt), 3080 (ss_cold), 3696 (ff_hot) |
+| fullscale | 3 | 1430 (tt), 1477 (ss_cold), 1332 (ff_hot) |
+| power, with the flow | 1 | 1229 |
+| offset, 110 C | 10 | 422 to 814 |
+| ratio, extracted array | 10 | 180 to 383 |
+| comparator | 3 | 243 to 283 |
+| flow | 1 | 255 |
+| logic | 1 | about 20 |
+| loop, dump_loop | 12 | AC analyses |
 
-| Bench | Runs | Simulated time per run (us) | Wall time per run (s) | Rate (s per simulated us) |
-|---|---|---|---|---|
-| fullscale | 3 | 7.39 (tt), 8.94 (ss_cold), 7.14 (ff_hot) | 1096, 1456, 1104 | 148 to 163 |
-| linearity | 3 | 17.54 (tt), 17.59 (ss_cold), 16.34 (ff_hot) | 2676, 2722, 2631 | 153 to 161 |
-| offset, 110 C | 10 | 2.69 to 3.99 | 405 to 778 | 135 to 226 |
-| power | 1 | about 5.7 | 777 | about 136 |
-| ratio, extracted array | 10 | 0.90 | 227 to 400 | about 250 to 450 (reltol 1e-4, trtol 1) |
-| comparator | 3 | 26 transients of 217 to 267 ns | 165 to 215 | |
-| loop, dump_loop | 12 | AC analyses | 1 to 46 | |
-
-`make sweep` was not run for this landing, and the residue set is therefore
-not recorded yet (open). The full-scale conversions of the same CI run are
-listed below (schematic blocks with the extracted core).
-
-| Run | Input (uA) | Code | Charge (LSB) | ZERO | n_c | n_f | o (LSB) |
-|---|---|---|---|---|---|---|---|
-| fullscale tt, 75fe0c7 CI | 5.0 | 915 | 914.2 | 26 | 28 | 19 | -18.9 |
-| fullscale ss_cold, 75fe0c7 CI | 5.0 | 913 | 910.8 | 28 | 27 | 49 | -21.0 |
-| fullscale ff_hot, 75fe0c7 CI | 5.0 | 941 | 940.5 | 26 | 29 | 13 | -17.8 |
-
-The second clean-clone run, at e7f713d (the pending list written from the
-run above; circuits and benches unchanged), gave the same 22 of 32 rows met
-and ended SIGNOFF OPEN (core SIGNOFF PASS) in 2693 s wall and 309.5 CPU
-minutes; its linearity runs took 2372 to 2450 s. Later commits change
-comments and documents only.
+`make sweep` was not run for this landing, so the residue set is not
+recorded yet (open, sweep_record).
 
 ## 4. Crossed corners
 
-The block benches were run once, outside CI, at six crossings of supply,
-temperature, process and passives that the three locked corners miss. Each
-run used the committed circuit of 143b6df (extracted amplifier and array,
-the rest schematic), with no mismatch, through a scratch configuration that
-declares only these corners; the comparator bench was run again at 75fe0c7
-after this landing's comparator changes. The fullscale crossings were not
-run again. The crossings are listed below.
+The fullscale, ratio and comparator benches were run at six crossings of
+supply, temperature, process and passives that the three locked corners miss,
+by `make crossings` at commit 9df7ef0 (run as `python3 tools/crossings.py -j 2`
+beside the CI run of section 3, 18 runs, 89 minutes wall and 150 CPU
+minutes). Each run is one `signoff sim` of the converter's configuration at a
+scratch corner, without mismatch, so the ratio row, which signoff judges over
+samples, is held to its limits here on the nominal figure. The blocks are as
+in section 3. The crossings are listed below.
 
 | Name | Process | VDD (V) | Temp (C) | res, hbt | cap |
 |---|---|---|---|---|---|
@@ -199,39 +261,57 @@ run again. The crossings are listed below.
 | tt_res_slow_cap_fast | tt | 1.08 | 110 | wcs | bcs |
 | tt_res_fast_cap_slow | tt | 1.32 | 0 | bcs | wcs |
 
-The results are summarised in the following table. Misses stand in
-signoff/pending under keys starting with crossed.
+Every fullscale crossing converts 5 uA with no flag, and every row of the
+fullscale bench is met. ss_hot_low, where the second circuit raised ZERR and
+read 896 for a charge of 927.9 LSB, now gives 932. The results are
+summarised in the following table.
 
-| Bench | Result |
-|---|---|
-| loop, 0 and 110 C | met everywhere, worst 59.5 deg at ff_hot_low, 110 C |
-| dump_loop, 0 and 110 C | phase margin met everywhere (worst 70.2 deg); the 2 mV shift budget is missed at 110 C for the 1.08 V corners (3.63 mV at ss_hot_low) |
-| comparator, run again at 75fe0c7 | all six crossings ran through (two stopped at 143b6df); fire 1.24 to 3.16 ns, over the 3.1 ns of its row at ss_hot_low, where fire and the decision on the 1 uV step end 6.2 ns after the falling edge; settle 0.275 LSB at ss_cold_high and 0.221 at tt_res_slow_cap_fast against 0.2; 2 to 5 wrong near-balance steps at every crossing; kick 0.11 to 0.38 mV; offset -0.002 to 0.035 mV |
-| ratio, no mismatch | -0.543 LSB at ff_hot_low and -0.663 LSB at tt_res_slow_cap_fast against 0.5; the rest within -0.14 to 0.14 |
-| fullscale, at 143b6df only | ss_hot_low stopped with "timestep too small" during COARSE, 45 mV from the threshold; ff_hot_low ended COARSE 143 mV short and raised OVR with FINE at 96; the other four crossings were not run |
+| Crossing | Code | Time (us) | ZERO | n_c | n_f | o (LSB) | ratio (LSB) | margin (ns) | fire (ns) | settle (LSB) | trip distance (LSB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_low | 932 | 8.06 | 30 | 27 | 68 | -22.9 | -0.119 | 5.78 | 2.99 | 0.080 | 0.031 |
+| ff_cold_high | 912 | 5.26 | 25 | 28 | 16 | -15.3 | 0.046 | 12.09 | 1.07 | 0.061 | 0.009 |
+| ff_hot_low | 937 | 6.46 | 24 | 28 | 41 | -16.8 | **-0.514** | 10.44 | 1.71 | 0.021 | 0.009 |
+| ss_cold_high | 922 | 7.61 | 31 | 27 | 58 | -19.7 | 0.004 | 9.98 | 1.77 | **0.260** | 0.100 |
+| tt_res_slow_cap_fast | 943 | 6.86 | 26 | 28 | 47 | -18.3 | **-0.639** | 8.88 | 2.12 | 0.155 | 0.044 |
+| tt_res_fast_cap_slow | 907 | 6.71 | 28 | 27 | 43 | -18.4 | 0.146 | 11.03 | 1.42 | 0.035 | 0.004 |
+
+Three figures miss their rows, and each stands in signoff/pending. The ratio
+misses 0.5 LSB at ff_hot_low and tt_res_slow_cap_fast (crossed:ratio, design
+review R21), and the comparator's settle misses 0.2 LSB at ss_cold_high
+(crossed:comparator). Every other comparator figure is met at every
+crossing, with no wrong decision, kick 0.16 to 0.39 mV and offset -0.099 to
+0.002 mV. The dump buffer's shift at 1.08 V, 110 C (crossed:dumpbuf_shift)
+was not run again.
 
 ## 5. Set-up
 
 The project needs the `signoff` command (the project's sign-off, installed on
 this machine), ngspice 45 with d_cosim and Icarus, Icarus Verilog, Yosys with
-read_slang, OpenSTA (`sta`), KLayout with its Python module, Magic and Netgen
-(for signoff's DRC, LVS and extraction), the IHP SG13G2 PDK under `PDK_ROOT`,
-GNU make and Python 3 with pytest, numpy, gdstk and matplotlib (from PyPI).
-On a fresh machine two commands do the whole set-up:
+read_slang, OpenROAD-flow-scripts in `FLOW_HOME` with OpenROAD and OpenSTA
+(`sta`), KLayout with its Python module, Magic and Netgen (for signoff's DRC,
+LVS and extraction), the IHP SG13G2 PDK under `PDK_ROOT`, GNU make and
+Python 3. Only SIGNOFF PASS on the last line of a `signoff run` is signed
+off. On a fresh machine the Python packages that the project imports are
+installed with one line, and two commands then do the whole set-up:
 
 ```
-make convert CURRENT=2.5     # one transistor-level conversion at typical, prints the code and flags
+python3 -m pip install pytest numpy gdstk klayout
+make convert CURRENT=2.5     # one transistor-level conversion at typical, about 17 minutes on one core
 make test                    # project tests, signoff run on every configuration, open items
 ```
 
 `make test` runs pytest on the project's own measurements and tools, draws
 the layout (`make layout`), then runs `signoff run signoff/core.toml` (the
 drawn blocks) and `signoff run signoff/cdsadc.toml` (every row on
-transistors), then prints signoff/pending. Only a last line of `SIGNOFF PASS`
-is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-pending list. `.ci/run` installs what it uses, calls `make test` and prints
-its wall and CPU time. `make convert` accepts 0 to 10 uA, so over-range
-inputs show OVR. `make sweep` converts the residue set at tt outside CI.
+transistors, the logic bench and the flow), then prints signoff/pending; each
+step runs even when an earlier one fails. `SIGNOFF OPEN` means that
+everything that failed is on the pending list. `.ci/run` installs what it
+uses, calls `make test` and prints its wall and CPU time. `make convert`
+accepts 0 to 10 uA, so over-range inputs show OVR. Three targets run outside
+CI: `make sweep` converts the residue set at tt, `make crossings` runs the
+fullscale, ratio and comparator benches at the six crossings of section 4
+(at most four runs at a time, one folder each under build/crossings), and
+`make flow` routes the sequencer alone.
 
 ## 6. Layout of the repository
 
@@ -241,9 +321,10 @@ The files of the project are listed in the following table.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and cdsadc_core above them |
 | layout/ | gdstk script that draws cdsadc_refarray and cdsadc_amp from the kit's PCells |
-| rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | ngspice decks of the signoff benches and their decoders |
-| tools/ | sizing tables, sequencer power, one-shot conversion, residue sweep |
+| rtl/ | the sequencer, its d_cosim wrapper, and in rtl/tb the behavioural core and the logic testbench |
+| flow/ | the OpenROAD flow script, its settings and the sequencer's SDC with the hand-off budgets |
+| benches/ | ngspice decks of the signoff benches, their decoders and the logic bench command |
+| tools/ | sizing tables, sequencer power, one-shot conversion, residue sweep, crossings |
 | tables/ | gm/ID and delay tables, generated by tools/gm_id_tables.py |
 | signoff/ | the models and analog configurations, the locked limits copy and the pending list |
 | tests/ | pytest tests, test inputs (cases/) and planted faults (faults/) |
