@@ -296,7 +296,7 @@ installed with one line, and two commands then do the whole set-up:
 
 ```
 python3 -m pip install pytest numpy gdstk klayout
-make convert CURRENT=2.5     # one transistor-level conversion at typical, about 17 minutes on one core
+make convert CURRENT=2.5     # one transistor-level conversion at typical, about 20 minutes on one core
 make test                    # project tests, signoff run on every configuration, open items
 ```
 
