@@ -497,34 +497,23 @@ module cdsadc_logic_tb;
     if (time_ns > $realtime) #(time_ns - $realtime);
   endtask
 
-  // Waits for the conversion's first CMP_EN, or fails after the time-out.
-  // The outer fork keeps disable fork off the START drop of a clean stop.
-  task wait_start(input string name, input integer starts_before, output logic seen);
+  // Waits until the count of first CMP_ENs (for_valid = 0) or of VALIDs
+  // (for_valid = 1) passes so_far, its value before the case, or fails after the
+  // time-out. The outer fork keeps disable fork off the START drop of a clean
+  // stop.
+  task wait_for(input string name, input logic for_valid, input integer so_far,
+                output logic seen);
     fork
       begin
         fork
-          wait (starts > starts_before);
+          wait ((for_valid ? valids : starts) > so_far);
           #(TIMEOUT_COUNTS * COUNT_NS);
         join_any
         disable fork;
       end
     join
-    seen = starts > starts_before;
-    if (!seen) fail(name, "conversion never started");
-  endtask
-
-  task wait_valid(input string name, input integer valids_before, output logic seen);
-    fork
-      begin
-        fork
-          wait (valids > valids_before);
-          #(TIMEOUT_COUNTS * COUNT_NS);
-        join_any
-        disable fork;
-      end
-    join
-    seen = valids > valids_before;
-    if (!seen) fail(name, "no VALID");
+    seen = (for_valid ? valids : starts) > so_far;
+    if (!seen) fail(name, for_valid ? "no VALID" : "conversion never started");
   endtask
 
   // Brings the sequencer back after a case that lost its way
@@ -579,7 +568,7 @@ module cdsadc_logic_tb;
       start = 1'b1;
     end
 
-    wait_start(name, starts_before, seen);
+    wait_for(name, 1'b0, starts_before, seen);
     if (!seen) begin
       recover();
       return;
@@ -599,7 +588,7 @@ module cdsadc_logic_tb;
             end
           join_none
 
-        wait_valid(name, valids_before, seen);
+        wait_for(name, 1'b1, valids_before, seen);
         if (!seen) begin
           recover();
           return;
