@@ -211,9 +211,9 @@ its status on the present circuit.
        clocked references.
      - .ci/run prints its CPU time; README table of simulated time and
        rate per bench.
-     - Not met. The clean-clone run at 9df7ef0 took 347.7 CPU minutes
-       (3828 s wall, two crossing runs beside it), and the one at 75fe0c7
-       361.1 (2979 s).
+     - Not met. The clean-clone runs at cff8ae5 and 9df7ef0 took 355.9
+       and 347.7 CPU minutes (3171 and 3828 s wall), and the one at
+       75fe0c7 361.1 (2979 s).
        Converter runs take 135 to 226 seconds a simulated microsecond with
        eight at once (README table); the comparator's replica chain now
        runs only around a decision (35 % fewer Newton iterations in a cut
@@ -379,7 +379,7 @@ clean-clone run recorded in the README; figures marked crossings come from
      - The agreement bench may split its currents into parallel decks; the
        CPU budget stays open.
      - .ci/run's CPU and wall time in the README.
-     - Open (cpu_budget). The clean-clone run at 9df7ef0 took 347.7 CPU
+     - Open (cpu_budget). The clean-clone run at cff8ae5 took 355.9 CPU
        minutes; the logic and flow benches add about 4 CPU minutes and the
        routed power about 4 more. The model and agreement benches are not
        built yet.

@@ -238,6 +238,11 @@ eight cores and so close to its CPU time, is given below.
 | logic | 1 | about 20 |
 | loop, dump_loop | 12 | AC analyses |
 
+A second clean-clone run at cff8ae5, whose only change is one wait task of
+the logic testbench, gave every figure above unchanged and ended the same
+way, in 3171 s wall and 355.9 CPU minutes with nothing beside it. Later
+commits change documents only.
+
 `make sweep` was not run for this landing, so the residue set is not
 recorded yet (open, sweep_record).
 
