@@ -84,3 +84,12 @@ pending:
 
 clean:
 	rm -rf $(BUILD)
+
+# ---------------------------------------------------------------------------
+# Where ZERO lands over mismatch at typical, outside CI
+# ---------------------------------------------------------------------------
+# signoff seeds sample N with seed N, so the record lists seeds 1 to 100
+.PHONY: zero-spread
+zero-spread: layout
+	signoff sim signoff/cdsadc.toml zero_spread --corner tt --samples 100 -j 2 --out $(BUILD)/zero_spread
+	$(PYTHON) tools/zero_spread.py $(BUILD)/zero_spread --out model/zero_spread.json

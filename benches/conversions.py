@@ -63,8 +63,9 @@ def gap_sample_delay_s(path=SEQUENCER):
 # ---------------------------------------------------------------------------
 # Table reading
 # ---------------------------------------------------------------------------
-def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, required=None):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames,
+    with the converter decks' columns or the required ones."""
     if not os.path.isfile(path):
         raise DecodeError(f"{path}: no such file")
     with open(path) as handle:
@@ -84,7 +85,8 @@ def read_table(path):
             columns[name].append(value)
     if "time" not in columns:
         raise DecodeError(f"{path}: no time column")
-    missing = [name for name in DIGITAL + CODE_BITS + ANALOG if name not in columns]
+    required = DIGITAL + CODE_BITS + ANALOG if required is None else list(required)
+    missing = [name for name in required if name not in columns]
     if missing:
         raise DecodeError(f"{path}: missing {', '.join(missing)}")
     return columns
@@ -334,14 +336,18 @@ def report_conversion(prefix, conversion):
 
 def margins(conversions):
     """Smallest and largest ZERO counts, the FINE counts after a coarse phase
-    (a FINE run with no coarse count is the charge itself, however small), and
-    the coarse overshoot, over every conversion of the run."""
+    and with COARSE skipped (a FINE run with no coarse count is the charge
+    itself, however small, and has a limit of its own), and the coarse
+    overshoot, over every conversion of the run."""
     zeros = [conversion.zero_counts for conversion in conversions]
-    lines = [f"zero_counts_min = {min(zeros)}", f"zero_counts_max = {max(zeros)}",
-             f"fine_counts_max = {max(conversion.fine_counts for conversion in conversions)}"]
+    lines = [f"zero_counts_min = {min(zeros)}", f"zero_counts_max = {max(zeros)}"]
     landed = [conversion.fine_counts for conversion in conversions if conversion.coarse_counts]
+    alone = [conversion.fine_counts for conversion in conversions if not conversion.coarse_counts]
     if landed:
+        lines.append(f"fine_counts_max = {max(landed)}")
         lines.append(f"coarse_landing_min = {min(landed)}")
+    if alone:
+        lines.append(f"fine_alone_max = {max(alone)}")
     overshoots = [conversion.overshoot_lsb for conversion in conversions if conversion.overshoot_lsb is not None]
     if overshoots:
         lines.append(f"overshoot_lsb_min = {min(overshoots):.2f}")

@@ -686,3 +686,218 @@ OpenROAD flow and its power taken from the routed netlist are listed below
      - ``CTS_BUF_LIST = sg13g2_buf_2``: 258 uW, and 244 uW once the slot
        clock passed only the falling edges of slots 7 and 0 (total
        368 uW at tt).
+
+1.14 FINE with COARSE skipped
+-----------------------------
+
+When the decision that ends INTEGRATE still reads the output above V_TC,
+COARSE is skipped and FINE counts the whole charge. The range lines of 1.12
+bound FINE only after a coarse phase. With COARSE skipped FINE runs up to
+k S plus the reading terms of that decision (the rest of the window after
+it and the comparator's lag), about 97 counts at typical and about 121 at
+k = 1.24. The failure is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``make sweep`` at tt converted a charge of 96.81 LSB (0.5357 uA) with
+       COARSE skipped, FINE stopped at its limit of 96 and OVR raised
+       (flagged code 96). 92.78 LSB read 93 with FINE at 93 counts.
+     - FINE had one limit of 96 counts, chosen for FINE after a coarse
+       phase, and S = 94 LSB lets the charge with COARSE skipped exceed it
+       at every corner where k S passes about 93.
+     - FINE may run 127 counts when COARSE was skipped (``FINE_ALONE`` in
+       the sequencer, chosen on ``coarse_count == 0``) and keeps 96 after a
+       coarse phase. The longest conversion stays at 222 counts, because a
+       skipped COARSE saves its 33. Logic bench cases at 110, 127 and 128
+       LSB with V_TC far down; the model's grid row grid_fine_alone_high.
+
+1.15 Error model
+----------------
+
+The model (``model/cdsadc_model.py``) runs the sequencer's phases count by
+count on levels and steps taken from block simulations at the corner. Every
+level is at the integrator output and counted from V_TF plus the
+comparator's trip point. ZERO adds one unit step a count from the reset
+level until the level passes 0, INTEGRATE removes the window's charge
+(the input's own plus the window error), COARSE adds one coarse step a
+count until its reading passes V_TC, and FINE adds the rotating unit steps
+until the level passes 0 again. The code is 32 n_c plus n_f, with the
+sequencer's limits and flags. The characterisation is split over three
+modules, each running its own decks through the corner's header and cell
+list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Module
+     - Deck and figures
+     - CPU at tt (s)
+   * - ``model/pulses.py``
+     - The analog core through a scripted conversion of 23 counts in the
+       sequencer's timing: the four unit steps, the coarse step inside a
+       run and alone, the reset level, o and the INTEGRATE decision's lag
+       as the latch reads them, and the kick.
+     - about 250
+   * - ``model/blocks.py``
+     - V_CMR, V_TF, V_TC, the summing node and the dump level, C_int from
+       an AC analysis, the window's charge error at 0, 2.5 and 5 uA, the
+       leakage into SUM, and the integrator's noise from ``.noise``.
+     - about 110
+   * - ``model/comparator.py``
+     - The trip point from 14 bisecting fires from a latch holding 0, and
+       the comparator's noise from ``.noise``.
+     - about 45
+
+Levels are read as the charge level, OUT less (1 + r) times the summing
+node's move, where r (about 0.017) is the summing node's own capacitance
+against C_int. Without it the first ZERO and FINE steps read 1 to 3 % off.
+The window error is read across the capacitor (SUM less OUT), because after
+a 5 uA window SUM, OUT and the dump node move together by about 0.7 mV for
+about 1 us. Its 10 Mohm share is scaled from the 4-count window to 28.
+
+The latch decides on the filtered output 16 to 31 ns late (ff_hot to
+ss_cold), so the decisions that end INTEGRATE and COARSE read 8 to 20 LSB
+further out than the filter node that the converter benches' decoder
+reads. The model takes the latch's readings: o is -31.2, -37.5 and -25.0
+LSB at tt, ss_cold and ff_hot, against -18.5, -19.9 and -17.8 LSB at the
+filter node. The FINE counts after a coarse phase in the CI conversions
+(29 at 4.7 uA at tt) need the latch's o. The range lines of 1.12 were
+drawn with the filter node's o, so the model's grid carries the
+difference.
+
+The model puts ZERO at 25 counts at tt where the converter runs 27. The
+decisions of ZERO and FINE read the same threshold, so the code does not
+move, but the grid's ZERO counts sit about two counts low. The cause was
+not traced; the comparator's lag on the slot-0 step and the reset level
+read 45 ns after the release (-12.22 mV) against the level in the scripted
+sequence (-11.92 mV) are the candidates.
+
+The agreement bench starts its three conversion decks together. In its
+first run one of them hung in d_cosim's Icarus start-up after 12 CPU
+seconds while the other two ran on, all three reading one sequencer image.
+Each deck now reaches the image through a link of its own, as signoff links
+it for each of its runs, and the next run of three went through.
+
+Noise is an estimate, because ngspice has no periodic noise analysis and
+the latch is dynamic. The integrator's noise at OUT is integrated from
+50 kHz through the comparator's input low-pass (125 uV rms at tt) and the
+comparator's from its latch inputs (123 uV rms at tt, 343 uV at ss_cold
+where the preamplifier's gain falls to 3.8). A one-resistor ``.noise`` run
+gives rppd's 4kTR to 1.000 at all three corners.
+
+1.16 Simulator options against a tight run
+------------------------------------------
+
+The agreement row needs a transistor reference whose charge has converged.
+One 4.7 uA conversion (the fullscale deck from its operating point, tstart
+0.4 us, tt) was run at seven option sets (``signoff sim`` with scratch
+configurations, this landing's circuit, schematic blocks with the extracted
+array and amplifier). The charge is the decoder's, the code plus both
+residues.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 10 16 12 12
+
+   * - Options (all gear)
+     - Step limit
+     - Code
+     - Charge (LSB)
+     - Against the tightest
+     - CPU (s)
+   * - reltol 1e-3, chgtol 1e-13 (the configuration's)
+     - 0.1 ns
+     - 861
+     - 861.13
+     - +2.19
+     - 834
+   * - reltol 1e-3, chgtol 1e-13
+     - none
+     - 859
+     - 859.68
+     - +0.74
+     - 701
+   * - reltol 3e-4, chgtol 1e-14
+     - none
+     - 858
+     - 858.17
+     - -0.77
+     - 1,470
+   * - reltol 1e-4, chgtol 1e-14
+     - 0.1 ns
+     - 859
+     - 858.65
+     - -0.29
+     - 2,135
+   * - reltol 1e-4, chgtol 1e-14
+     - none
+     - 859
+     - 858.65
+     - -0.29
+     - 2,033
+   * - reltol 3e-5, chgtol 1e-15
+     - 0.1 ns
+     - 859
+     - 858.94
+     - 0
+     - 4,534
+   * - reltol 3e-5, chgtol 1e-15
+     - none
+     - 859
+     - 858.94
+     - 0
+     - 4,398
+
+"None" means the deck's own time step of 0.25 ns. CPU is the user time of
+each ``signoff sim``, run nine to twelve at once on eight cores. The two
+tightest runs agree within 0.002 LSB, so the charge has converged at about
+858.94 LSB, and the step limit stops mattering from reltol 1e-4 down. Only
+reltol 3e-5 lies within 0.25 LSB of it, at about 73 CPU minutes for each
+conversion, so no affordable set does. The model's characterisation and the
+agreement conversions use reltol 3e-4, chgtol 1e-14 and trtol 1 with a
+0.25 ns step, which reads 0.77 LSB low at 4.7 uA. The characterisation
+also needs trtol 1, which the converter decks get from their XSPICE parts:
+without it the unit step at ss_cold moved 1.6 % and the ratio 0.34 LSB.
+
+1.17 Coarse to fine ratio at ff_hot
+-----------------------------------
+
+The model bench reads the ratio at ff_hot at -0.94 LSB a coarse count, and
+the model's INL at 2.55 LSB. The pulse characterisation was rerun on the
+extracted array and amplifier with tighter options and with the array's
+nodes saved (scratch runs of this landing). The ratio converges near
+-1.0 LSB: -0.980 at reltol 1e-4 and -1.017 at reltol 3e-5 with chgtol
+1e-15. The converter benches' options read -0.50, because they resolve the
+lone fine pulse about 1 % short. The failure is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A coarse slot carries 2 to 3 % less charge than a fine pulse at
+       ff_hot (7.43 against 7.68 fC a unit, reltol 1e-4), 0.5 % at tt.
+     - In a coarse run the steering drivers draw most of the 10 uA that
+       feeds the rail vhigh, so vhigh falls by 85 mV at every corner (0.668
+       to 0.582 V at ff_hot). The pull-up of the rising steering gate runs
+       from vhigh and has least overdrive at ff_hot, so the SUM switch turns
+       on about 0.2 ns late. The clock buffer (PULSE0 4 ps wider in a coarse
+       count) and the unit current (2.487 against 2.473 uA mid-pulse) are
+       not the cause. The comment on XMPHIGH, that a coarse count moves
+       vhigh by millivolts only, does not hold.
+     - Three attempts on patched copies of the extracted array at reltol
+       1e-4. Doubling the feed and the replica (XMPHIGH m=8, XMSWREP
+       w=8u, XMSWBOT m=8) halves the droop and gives -0.12, +0.14 and
+       +0.19 LSB at ff_hot, tt and ss_cold for 10 uA more. Wider driver
+       pull-ups give -0.86 LSB, and four times the decoupling -0.95 LSB
+       with the error only delayed over about three counts. The doubled
+       feed is not drawn yet, so the array and its layout are unchanged in
+       this landing.

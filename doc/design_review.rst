@@ -57,7 +57,10 @@ run that covers it, with its status on the first transistor-level circuit.
        ZERO is limited to 48 counts and FINE to 88.
      - ZERO and FINE counts printed by the whole-circuit benches; the model's
        grid of supply, capacitor and temperature.
-     - Thresholds built (cdsadc_vref). Model grid not built yet (pending).
+     - Thresholds built (cdsadc_vref). The model's grid over rppd and
+       cap_cmim corners and temperature is built (model bench) and misses
+       its ZERO and landing rows (signoff/pending); supply enters only
+       through the three corners' own characterisation.
    * - R4
      - high
      - A free-running 160 MHz sequencer of about 45 flops costs 215 to
@@ -201,8 +204,8 @@ its status on the present circuit.
        when k S is under 36 LSB, so code 31 never appears.
      - S at least 45 LSB, FINE limit 96.
      - make sweep converts charges of 40 to 52 LSB at tt; coarse_landing_min.
-     - S = 94 meets the line (design notes 1.12). make sweep was not run
-       in this landing (sweep_record).
+     - S = 94 meets the line (design notes 1.12). make sweep at tt found
+       the FINE limit fault of R29 at 96.81 LSB (README section 4).
    * - R13
      - medium
      - About 150 us of whole-circuit simulation at 52 to 87 CPU seconds a
@@ -240,7 +243,8 @@ its status on the present circuit.
      - k 0.80 to 1.24 and e 13.3 LSB in the lines of the range plan.
      - The model's margin grid (not built yet); the crossed-corner runs.
      - The crossed corners were run once on the block benches (README).
-       The model grid is not built (pending).
+       The model's grid covers the resistor and capacitor corners and
+       temperature, with e at four sigma from 100 samples.
    * - R16
      - medium
      - Looser transient options moved the 5 uA code by up to 12 LSB.
@@ -334,17 +338,24 @@ clean-clone run recorded in the README; figures marked crossings come from
      - At least 100 block-level mismatch samples measure e, and its
        dominant term is cut.
      - A make target of 100 samples with a named seed; the model's e term.
-     - Open. Not built in this landing (signoff/pending, zero_spread); the
-       ten offset samples of CI still print ZERO counts.
+     - Open. make zero-spread at tt: e has a sigma of 6.24 LSB over 100
+       samples (seeds 1 to 100), 5.75 LSB of it from the comparator's trip
+       point (2.81 mV sigma against its 1 mV budget), so four sigma leaves
+       the ZERO lines (grid_zero_low and grid_zero_high in
+       signoff/pending).
    * - R21
      - medium
      - The ratio read -0.543 and -0.663 LSB at two crossings at 1.08 V,
        110 C, no mismatch.
      - Find whether the bench or the circuit causes it, and mend it.
      - ratio at the six crossings.
-     - Open. The crossings read -0.514 LSB at ff, 1.08 V, 110 C and -0.639
-       LSB at tt, 1.08 V, 110 C with slow resistors and fast capacitors
-       (crossed:ratio in signoff/pending); the drawn gates take it up.
+     - Open, cause found. The crossings read -0.514 LSB at ff, 1.08 V,
+       110 C and -0.639 LSB at tt, 1.08 V, 110 C with slow resistors and
+       fast capacitors (crossed:ratio), and the model bench -0.94 LSB at
+       ff_hot, which sets its INL at 2.55 LSB. The rail vhigh of the
+       steering drivers droops 85 mV in a coarse run; doubling its feed
+       and replica gives -0.12 LSB at ff_hot on the schematic and is not
+       drawn yet (design notes 1.17).
    * - R22
      - medium
      - cdsadc_unitgate sets every pulse edge but stays schematic with
@@ -359,7 +370,10 @@ clean-clone run recorded in the README; figures marked crossings come from
      - Find where the charge converges with a series of tighter runs, then
        use one option set for the model and the agreement bench.
      - A recorded series of tight fullscale runs at tt.
-     - Open. Not run in this landing (option_convergence).
+     - Run. Seven option sets at 4.7 uA (design notes 1.16): the charge
+       converges at 858.94 LSB, the CI options read 2.19 LSB high and
+       reltol 3e-4 with chgtol 1e-14, the set of the model and agreement
+       benches, 0.77 LSB low.
    * - R24
      - high
      - The trip point moves with the held decision, so a 1 uV step on the
@@ -393,7 +407,8 @@ clean-clone run recorded in the README; figures marked crossings come from
      - Met on the runs. With P = 3, S = 94 LSB meets the lines for o from
        -27.2 to -12.6 LSB (design notes 1.12). o read -15.3 to -22.9 LSB
        and FINE 16 to 68 counts over the three corners and six crossings at
-       5 uA. The model's grid is not built (model_grid).
+       5 uA at the filter node. The latch reads o further out, and the
+       model's grid lands COARSE 1 LSB below V_TF at k = 0.81 (R30).
    * - R27
      - medium
      - The first sequencer spent 2.27 ns of slow-library logic from
@@ -413,4 +428,58 @@ clean-clone run recorded in the README; figures marked crossings come from
      - Options are compared on the printed charge, within 0.25 LSB of a
        reltol 1e-4, chgtol 1e-14 run.
      - The recorded tight run against the CI options.
-     - Open. Not run in this landing (option_convergence).
+     - Open. Only reltol 3e-5 and chgtol 1e-15 lie within 0.25 LSB of the
+       converged charge, at 73 CPU minutes a conversion, so the agreement
+       row is printed beside the spread of 0.77 LSB (design notes 1.16,
+       signoff/pending agreement_options).
+
+5. Findings of the error model
+==============================
+
+The model's margin grid and the residue sweep, run for the first time in
+this landing, found the two faults below, and the change that mends R29 was
+read by one reviewer with no part in it, who worked its paths through the
+sequencer and its testbench and found no fault in it. The architecture's
+sections 2 and 5 still give one FINE limit of 96 counts; the sequencer and
+README section 2 are ahead of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 22 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - R29
+     - high
+     - With COARSE skipped, FINE counts the whole charge, up to k S plus
+       the reading terms of the decision that ends INTEGRATE, about 97
+       counts at tt and 121 at k = 1.24, against one FINE limit of 96. The
+       residue sweep at tt converted 96.81 LSB with OVR raised and FINE at
+       96. The range lines had no line for this case.
+     - FINE may run 127 counts when COARSE was skipped and 96 after a
+       coarse phase (design notes 1.14). The longest conversion stays at
+       222 counts.
+     - Logic bench cases at 110, 118, 119, 127 and 128 LSB; the model's
+       grid_fine_alone_high row; fine_alone_high_linearity; make sweep.
+     - Mended in the RTL. The model's grid gives 122 counts at most at
+       tt, against 123; the mismatch of S is not in the grid. The routed
+       slack from the captured bit was 1.092 ns in a scratch synthesis
+       with ideal clocks against 1.147 ns before the change; the flow
+       bench routes it in CI.
+   * - R30
+     - high
+     - The latch decides on the filtered output 16 to 31 ns late, so the
+       decision that ends COARSE reads the output -25 to -38 LSB off at
+       ff_hot to ss_cold, not the -17 to -20 LSB that the decoder reads at
+       the filter node and that S = 94 was chosen with. At k = 0.81 (bcs
+       resistors and capacitors at 0 C) the model lands COARSE 1 LSB below
+       V_TF, against the 4 LSB of the range lines.
+     - Not mended. A faster path from the filter to the latch or S chosen
+       again with the latch's o, which the FINE limit with COARSE skipped
+       bounds from above.
+     - The model's grid_landing row at every corner.
+     - Open (signoff/pending, grid_landing).

@@ -35,6 +35,7 @@ module cdsadc_seq_channel (
   localparam int COARSE_LIMIT   = 33;
   localparam int GAP_LEN        = 2;
   localparam int FINE_LIMIT     = 96;
+  localparam int FINE_ALONE     = 127;
   localparam int CODE_MAX       = 1023;
 
   // The comparator fires after the falling edge of this slot
@@ -97,7 +98,10 @@ module cdsadc_seq_channel (
   logic        ovr_result;
   logic        publish;
 
+  logic [6:0]  fine_limit;
+
   assign counts_done = count + 7'd1;
+  assign fine_limit  = coarse_count == '0 ? 7'(FINE_ALONE) : 7'(FINE_LIMIT);
   assign reset_len   = reset_long ? 7'(RESET_LONG) : 7'(RESET_SHORT);
   assign code_sum    = {coarse_count, 5'd0} + {4'd0, fine_count};
   assign over_range  = code_sum > 11'(CODE_MAX);
@@ -170,10 +174,12 @@ module cdsadc_seq_channel (
         end
       end
 
-      // fine_count follows every FINE count, so the exit needs no load
+      // fine_count follows every FINE count, so the exit needs no load.
+      // With COARSE skipped FINE counts the whole charge, up to k S, which
+      // reaches about 121 LSB at the largest rppd times cap_cmim.
       FINE: begin
         fine_count_next = counts_done;
-        if (decision || counts_done == 7'(FINE_LIMIT)) begin
+        if (decision || counts_done == fine_limit) begin
           phase_next = DONE;
           count_next = '0;
           if (!decision) ovr_flag_next = 1'b1;

@@ -179,7 +179,8 @@ def test_no_overshoot_without_a_coarse_count(tmp_path):
     record.write(path)
     lines = dict(line.split(" = ") for line in conversions.figures("fullscale", conversions.read_table(path), VDD))
     assert "overshoot_lsb" not in lines and "coarse_landing_min" not in lines
-    assert int(lines["fine_counts_max"]) == 30
+    assert "fine_counts_max" not in lines
+    assert int(lines["fine_alone_max"]) == 30
 
 
 def test_lsb_ignores_drift_common_to_output_and_threshold(tmp_path):

@@ -59,3 +59,21 @@ def test_supply_follows_the_corner(tmp_path):
     assert sweep.corner_vdd("tt", limits) == 1.2
     with pytest.raises(KeyError):
         sweep.corner_vdd("ff_cold", limits)
+
+
+def test_flagged_runs_read_from_their_folders(tmp_path):
+    run = tmp_path / "spec" / "fullscale" / "tt_iin_ua_6.5_tstart_4e-07_vdd_start_1.2"
+    run.mkdir(parents=True)
+    (run / "post.log").write_text("flagged_code = 1023\novr = 1\nzerr = 0\n"
+                                  "conversions.py: conversion 1 raised OVR or ZERR\n")
+    other = tmp_path / "spec" / "fullscale" / "ss_cold_iin_ua_2.5_tstart_4e-07"
+    other.mkdir(parents=True)
+    (other / "post.log").write_text("code = 451\n")
+    found = sweep.folder_results(tmp_path)
+    assert found == {6.5: {"flagged_code": "1023", "ovr": "1", "zerr": "0"}}
+    text, wrong = sweep.row(6.5, found[6.5])
+    assert not wrong and "1023" in text
+
+
+def test_no_folders_no_results(tmp_path):
+    assert sweep.folder_results(tmp_path) == {}

@@ -24,12 +24,14 @@ IN_RANGE_UA = 1023 / LSB_PER_UA
 # Current set
 # ---------------------------------------------------------------------------
 # Charges 448 to 478 LSB step through a whole coarse count in 2 LSB, and the
-# small charges straddle the one-coarse-count boundary (S = 94 LSB nominal,
-# about 89 at typical).
+# small charges straddle the charge below which COARSE is skipped, about
+# 98 LSB at typical (S = 94 LSB plus the reading terms of the decision that
+# ends INTEGRATE), where FINE runs past the 96 counts of a coarse phase.
 RESIDUE_CHARGES = range(448, 480, 2)
-BOUNDARY_CHARGES = (84, 88, 92, 96)
+BOUNDARY_CHARGES = (84, 88, 92, 96, 100, 104)
 OVER_RANGE_UA = (6.5, 10.0)
 CORNER = "tt"
+OUT = "build/sweep"
 
 
 def corner_vdd(name, limits=ROOT / "signoff" / "cdsadc.limits.toml"):
@@ -70,6 +72,28 @@ def results(output):
     return found
 
 
+RUN_FOLDER = re.compile(rf"^{re.escape(CORNER)}_iin_ua_([0-9.eE+-]+)_")
+
+
+def folder_results(out):
+    """Figures of each run from the post.log that the decoder left in its
+    run folder. A flagged conversion makes the decoder exit 1, and signoff
+    then prints no figure on the run's line."""
+    found = {}
+    for folder in sorted(Path(out).glob(f"spec/fullscale/{CORNER}_iin_ua_*")):
+        match = RUN_FOLDER.match(folder.name)
+        log = folder / "post.log"
+        if not match or not log.is_file():
+            continue
+        figures = {}
+        for line in log.read_text().splitlines():
+            name, separator, value = line.partition(" = ")
+            if separator and re.fullmatch(r"[A-Za-z_0-9]+", name.strip()):
+                figures[name.strip()] = value.strip()
+        found[float(match[1])] = figures
+    return found
+
+
 def row(current, figures):
     """One printed row, and whether the run counts as failed."""
     code = figures.get("code", figures.get("flagged_code"))
@@ -90,12 +114,15 @@ def main(argv=None):
     options = parser.parse_args(argv)
     chosen = currents()
     command = ["signoff", "sim", "signoff/cdsadc.toml", "fullscale", "--corner", CORNER, "--samples", "0",
-               "-j", str(options.jobs), "--out", "build/sweep",
+               "-j", str(options.jobs), "--out", OUT,
                "--at", "iin_ua=" + ",".join(f"{current:.6f}" for current in chosen),
                # from the operating point with the supply up, not from power-up
                "--at", f"vdd_start={corner_vdd(CORNER)}", "--at", "tstart=4e-7"]
     completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     found = results(completed.stdout)
+    for current, figures in folder_results(ROOT / OUT).items():
+        if figures and not found.get(current):
+            found[current] = figures
     print(" iin_ua    code  ovr  zerr   zero  coarse   fine  overshoot")
     failures = 0
     for current in chosen:

@@ -24,6 +24,7 @@ module cdsadc_logic_tb;
   localparam int COARSE_LIMIT  = 33;
   localparam int GAP_LEN       = 2;
   localparam int FINE_LIMIT    = 96;
+  localparam int FINE_ALONE    = 127;
   localparam int CODE_MAX      = 1023;
   localparam int SLOTS         = 8;
   localparam int FIRE_SLOT     = 4;
@@ -160,7 +161,7 @@ module cdsadc_logic_tb;
   logic   ref_held;
   logic   ref_edge_seen;
   real    ref_decide, ref_near, ref_band;
-  integer ref_code, ref_length, ref_zero, ref_coarse, ref_fine;
+  integer ref_code, ref_length, ref_zero, ref_coarse, ref_fine, fine_limit;
   logic   ref_ovr, ref_zerr;
   integer ref_phase_start [1:7];
   integer ref_phase_len   [1:7];
@@ -236,11 +237,12 @@ module cdsadc_logic_tb;
       reading = ref_read(count == GAP_LEN, 0.0);
 
     // FINE
-    while (!reading && ref_fine < FINE_LIMIT) begin
+    fine_limit = ref_coarse == 0 ? FINE_ALONE : FINE_LIMIT;
+    while (!reading && ref_fine < fine_limit) begin
       ref_fine = ref_fine + 1;
       ref_v    = ref_v + 1.0;
       reading  = ref_read(1'b1, 0.0);
-      if (!reading && ref_fine == FINE_LIMIT) ref_ovr = 1'b1;
+      if (!reading && ref_fine == fine_limit) ref_ovr = 1'b1;
     end
 
     // DONE
@@ -393,6 +395,18 @@ module cdsadc_logic_tb;
     add_case("fine_limit", 448.0, CONTINUE, 0);
     defaults();
     add_case("in_range_after_fine_limit", 200.0, STOP, 0);
+
+    // FINE limit of 127 when COARSE is skipped, V_TC far down
+    set_vtc = -135.0;
+    add_case("fine_alone_110", landing + 109.5, CONTINUE, 0);
+    add_case("fine_alone_decides_at_127", landing + 126.5, CONTINUE, 0);
+    add_case("fine_alone_limit_just", landing + 127.5, CONTINUE, 0);
+    // Either side of the skip boundary at k = 1.24 with S = 94
+    set_vtc = -116.6;
+    add_case("fine_alone_118", landing + 117.8, CONTINUE, 0);
+    add_case("one_coarse_above_skip_119", landing + 118.6, CONTINUE, 0);
+    defaults();
+    add_case("in_range_after_fine_alone_limit", 300.0, STOP, 0);
 
     // COARSE landing above V_TF, so GAP ends the conversion with no FINE count
     set_vtc = -4.0;

@@ -67,7 +67,8 @@ A conversion starts on the count after START is seen high and repeats while
 START stays high. Dropping START ends the conversion at the count after it is
 seen, with INT_RST held. The phases are RESET (3 counts, 6 after OVR, ZERR or
 a conversion aborted after RESET), ZERO (up to 56), INTEGRATE (28), COARSE
-(up to 33), GAP (2), FINE (up to 96) and DONE (1). DONE forms CODE = 32 n_c +
+(up to 33), GAP (2), FINE (up to 96 after a coarse phase, up to 127 when
+COARSE was skipped) and DONE (1). DONE forms CODE = 32 n_c +
 n_f, saturated at 1023, and VALID is high for the count after it, with CODE,
 OVR and ZERR changing on its rising edge. The longest conversion is 222
 counts (11.1 us) from RESET to VALID, and up to three counts more from
@@ -104,7 +105,7 @@ range plan and the measured overshoot behind S are in doc/design_notes.rst
 ## 3. Results
 
 The figures below come from the clean-clone run of `.ci/run` at commit
-9df7ef0 on this machine (8 cores, with two crossing runs of section 4 beside
+9df7ef0 on this machine (8 cores, with two crossing runs of section 5 beside
 it). cdsadc_refarray and cdsadc_amp are simulated from their extracted
 layouts (capacitance only); every other block is its schematic with junction
 areas and estimated wire loads, the comparator bench launches CMP_EN and
@@ -246,7 +247,156 @@ commits change documents only.
 `make sweep` was not run for this landing, so the residue set is not
 recorded yet (open, sweep_record).
 
-## 4. Crossed corners
+## 4. Error model
+
+The Python model (`model/cdsadc_model.py`) runs the sequencer's phases count
+by count on levels and steps taken from block simulations at the corner.
+ZERO adds one unit step a count from the reset level until the comparator
+reads above V_TF, INTEGRATE removes the window's charge, COARSE adds one
+coarse step a count until its reading passes V_TC, and FINE adds the
+rotating unit steps until the output passes V_TF again. The decisions that
+end INTEGRATE and COARSE read the output as the comparator's latch sees it,
+16 to 31 ns late. The code is 32 n_c + n_f with the sequencer's limits and
+flags, so the model shows a missing code or a flag wherever a range line
+breaks. INL and DNL are taken over every code from 1 to 1023 against the
+line through the first and last transitions, gain error against the
+nominal 179.2 codes per uA before trim, and offset against a rounding
+quantiser.
+
+The command bench `model` characterises the blocks at its corner through
+signoff's header and cell list (`model/pulses.py`, `model/blocks.py` and
+`model/comparator.py`, design notes 1.15), then prints the figures below and
+the range margins. The command bench `agreement` converts 0.3, 2.5 and
+4.7 uA on the whole converter at tt in three parallel decks beside its own
+characterisation, and compares the codes. Both use one simulator option set
+(reltol 3e-4, chgtol 1e-14, trtol 1, 0.25 ns step). A series of seven
+option sets on one 4.7 uA conversion put the converged charge at 858.94 LSB
+(design notes 1.16). This set reads 0.77 LSB low, the converter benches'
+own options 2.19 LSB high, and only reltol 3e-5 with chgtol 1e-15 lies within
+0.25 LSB, at 73 CPU minutes a conversion, which is not affordable in CI.
+The agreement row is therefore printed beside that spread
+(agreement_options in signoff/pending).
+
+The model's figures at the three corners are listed below (characterisation
+of this landing's circuit with the bench's options, schematic blocks with
+the extracted array and amplifier; the noise is an estimate from `.noise`,
+because ngspice has no periodic noise analysis).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| inl_lsb (limit 1, stretch 0.5) | 0.391 | 0.144 | **2.553** |
+| dnl_lsb | 0.151 | 0.040 | 1.000 |
+| gain error before trim (%) | 1.93 | 1.24 | 5.04 |
+| offset (LSB) | 0.21 | -0.61 | -0.12 |
+| noise (LSB rms, estimate) | 0.52 | 1.16 | 0.61 |
+| V_LSB (mV) | 0.4796 | 0.4378 | 0.5300 |
+| ratio, coarse count in a run (LSB) | -0.132 | -0.040 | -0.943 |
+| o at the latch (LSB) | -31.2 | -37.5 | -25.0 |
+| Z, S (LSB) | 26.05, 94.07 | 29.95, 109.25 | 23.95, 85.63 |
+
+The INL follows the ratio. Below S the code is all FINE pulses, so a ratio
+error of epsilon a coarse count opens a step of about (S/32 - 1) epsilon
+against the end-point line, plus a sawtooth of epsilon. At ff_hot the ratio
+of -0.94 LSB gives 2.55 LSB, and the row stands in signoff/pending with the
+ratio's cause (design review R21).
+
+The agreement bench at tt (`signoff sim signoff/cdsadc.toml agreement --corner
+tt` on this landing's circuit, schematic blocks with the extracted array and
+amplifier) gave the codes below, so model_agreement reads 1 LSB against its
+limit of 1. The charges agree within 0.18 LSB, and the codes differ by one
+because the model's ZERO lands at a different residue. The bench took 84 CPU
+minutes (28 minutes wall, its three conversions in parallel), and the model
+bench about 7 CPU minutes a corner, so the two add about 105 CPU minutes
+against the 60 planned (cpu_budget in signoff/pending).
+
+| Input (uA) | Transistor code | Transistor charge (LSB) | Model code | Model charge (LSB) |
+|---|---|---|---|---|
+| 0.3 | 54 | 54.345 | 55 | 54.424 |
+| 2.5 | 456 | 456.27 | 457 | 456.41 |
+| 4.7 | 858 | 858.19 | 859 | 858.37 |
+
+`make sweep` converted the residue set of `tools/sweep.py` at tt on
+transistors (fullscale deck, `python3 tools/sweep.py -j 3` at commit
+7870435, the converter benches' options, the sequencer with one FINE limit
+of 96). The charges of 100 and 104 LSB, added to the set after that run,
+and 96.8 LSB again were then converted with the FINE limit of 127 (rows
+marked). The model's codes for the same currents, with the bench's options,
+are given beside them.
+
+| Input (uA) | Charge (LSB) | Code | n_c | n_f | Flags | Model code | Model n_c, n_f |
+|---|---|---|---|---|---|---|---|
+| 0.000000 | 0.658 | 0 | 0 | 0 | none | 0 | 0, 0 |
+| 0.468750 | 84.68 | 84 | 0 | 84 | none | 85 | 0, 85 |
+| 0.491071 | 88.745 | 89 | 0 | 89 | none | 90 | 0, 90 |
+| 0.513393 | 92.778 | 93 | 0 | 93 | none | 94 | 0, 94 |
+| 0.535714 | 96.81 | 96 | 0 | 96 | OVR | 98 | 0, 98 |
+| 0.535714 (FINE limit 127) | 96.828 | 97 | 0 | 97 | none | 98 | 0, 98 |
+| 0.558036 (FINE limit 127) | 101.665 | 101 | 2 | 37 | none | 102 | 2, 38 |
+| 0.580357 (FINE limit 127) | 105.743 | 106 | 2 | 42 | none | 106 | 2, 42 |
+| 2.500000 | 457.609 | 457 | 13 | 41 | none | 457 | 13, 41 |
+| 2.511161 | 459.673 | 459 | 13 | 43 | none | 459 | 13, 43 |
+| 2.522321 | 461.472 | 461 | 13 | 45 | none | 461 | 13, 45 |
+| 2.533482 | 463.676 | 463 | 13 | 47 | none | 463 | 13, 47 |
+| 2.544643 | 465.752 | 466 | 13 | 50 | none | 465 | 13, 49 |
+| 2.555804 | 467.592 | 467 | 13 | 51 | none | 467 | 13, 51 |
+| 2.566964 | 469.959 | 470 | 14 | 22 | none | 469 | 14, 21 |
+| 2.578125 | 472.156 | 472 | 14 | 24 | none | 471 | 14, 23 |
+| 2.589286 | 474.223 | 474 | 14 | 26 | none | 473 | 14, 25 |
+| 2.600446 | 476.016 | 476 | 14 | 28 | none | 475 | 14, 27 |
+| 2.611607 | 478.288 | 478 | 14 | 30 | none | 477 | 14, 29 |
+| 2.622768 | 480.257 | 480 | 14 | 32 | none | 479 | 14, 31 |
+| 2.633929 | 482.385 | 482 | 14 | 34 | none | 481 | 14, 33 |
+| 2.645089 | 484.282 | 484 | 14 | 36 | none | 483 | 14, 35 |
+| 2.656250 | 486.269 | 486 | 14 | 38 | none | 485 | 14, 37 |
+| 2.667411 | 488.343 | 488 | 14 | 40 | none | 487 | 14, 39 |
+| 5.000000 | 915.974 | 916 | 27 | 52 | none | 913 | 27, 49 |
+| 6.500000 | 1060.314 | 1023 | 33 | 96 | OVR | 1023 OVR | 33, 96 |
+| 10.000000 | 1677.171 | 1023 | 33 | 96 | OVR | 1023 OVR | 33, 96 |
+
+Every in-range code lies within 1 LSB of the model, except 96.8 LSB with
+the old FINE limit, where the transistors raised OVR (design notes 1.14) and
+read 97 once FINE could run on, and 5 uA, where they read 916 against the
+model's 913. The sweep runs at the converter benches' options, which read
+the 4.7 uA charge 2.19 LSB high and the model's options 0.77 LSB low
+(design notes 1.16), so about 3 LSB of that difference is numerical. The
+model reads ZERO at 25 counts where the transistors run 27 (design notes
+1.15), which moves no code.
+
+`make zero-spread` ran 100 mismatch samples at tt (signoff's seeds 1 to 100)
+of the blocks that set where ZERO lands, with no sequencer, and wrote
+`model/zero_spread.json`. e has a mean of -1.1 LSB and a sigma of 6.24 LSB
+(-14.4 to +15.2 LSB). The comparator's trip point gives 2.81 mV of sigma,
+the amplifier offset and release residue 0.80 mV, and the spacing of V_TF
+above V_CMR 0.43 mV. The run took 52 minutes on two cores.
+
+The model bench also prints the range margins over the rppd and cap_cmim
+corners and 0, 27 and 110 C, scaled from the corner's own characterisation,
+with e at plus and minus four sigma. The supply enters only through the
+three corners' own characterisation. The margins are listed below.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| grid_zero_low, fewest ZERO counts | at least 4 | **1** | **1** | **1** |
+| grid_zero_high, most ZERO counts | at most 52 | **56** | 52 | **56** |
+| grid_fine_high, most FINE counts after a coarse phase | at most 92 | 73 | 63 | 92 |
+| grid_fine_alone_high, most FINE counts with COARSE skipped | at most 123 | 122 | 119 | **127** |
+| grid_landing, fewest FINE counts after a coarse phase | at least 4 | **1** | **0** | 17 |
+| grid_flagged, in-range conversions flagged with e at its mean | 0 | 0 | 0 | **90** |
+
+Four sigma of e leaves the ZERO lines at every corner, and the comparator's
+trip point dominates it (design review R20). The landing misses at k near
+0.81 because the latch reads o 8 to 20 LSB further out than S = 94 was
+chosen for (R30). At ff_hot with wcs resistors and capacitors at 0 C, S
+reaches about 125 LSB, because the ff devices add about 11 % to S in LSB on
+top of the passives' 1.23, so FINE with COARSE skipped overflows its 127
+counts. Each miss stands in signoff/pending.
+
+The planted fault vref_coarse_resistor_short draws the coarse threshold
+resistor 39.4 um long instead of 98.4 um. S falls to 53 LSB, COARSE lands
+above V_TF for part of every residue, and the model reads an INL of 19.8 LSB
+with 605 missing codes at tt, so spec:inl catches it.
+
+## 5. Crossed corners
 
 The fullscale, ratio and comparator benches were run at six crossings of
 supply, temperature, process and passives that the three locked corners miss,
@@ -288,7 +438,7 @@ crossing, with no wrong decision, kick 0.16 to 0.39 mV and offset -0.099 to
 0.002 mV. The dump buffer's shift at 1.08 V, 110 C (crossed:dumpbuf_shift)
 was not run again.
 
-## 5. Set-up
+## 6. Set-up
 
 The project needs the `signoff` command (the project's sign-off, installed on
 this machine), ngspice 45 with d_cosim and Icarus, Icarus Verilog, Yosys with
@@ -312,13 +462,16 @@ transistors, the logic bench and the flow), then prints signoff/pending; each
 step runs even when an earlier one fails. `SIGNOFF OPEN` means that
 everything that failed is on the pending list. `.ci/run` installs what it
 uses, calls `make test` and prints its wall and CPU time. `make convert`
-accepts 0 to 10 uA, so over-range inputs show OVR. Three targets run outside
-CI: `make sweep` converts the residue set at tt, `make crossings` runs the
-fullscale, ratio and comparator benches at the six crossings of section 4
-(at most four runs at a time, one folder each under build/crossings), and
-`make flow` routes the sequencer alone.
+accepts 0 to 10 uA, so over-range inputs show OVR. Four targets run outside
+CI: `make sweep` converts the residue set at tt (`python3 tools/sweep.py -j N`
+sets the runs at a time), `make crossings` runs the fullscale, ratio and
+comparator benches at the six crossings of section 5 (at most four runs at a
+time, one folder each under build/crossings), `make zero-spread` runs 100
+mismatch samples of the blocks that set where ZERO lands and writes
+model/zero_spread.json, which the model bench reads, and `make flow` routes
+the sequencer alone.
 
-## 6. Layout of the repository
+## 7. Layout of the repository
 
 The files of the project are listed in the following table.
 
@@ -328,8 +481,9 @@ The files of the project are listed in the following table.
 | layout/ | gdstk script that draws cdsadc_refarray and cdsadc_amp from the kit's PCells |
 | rtl/ | the sequencer, its d_cosim wrapper, and in rtl/tb the behavioural core and the logic testbench |
 | flow/ | the OpenROAD flow script, its settings and the sequencer's SDC with the hand-off budgets |
-| benches/ | ngspice decks of the signoff benches, their decoders and the logic bench command |
-| tools/ | sizing tables, sequencer power, one-shot conversion, residue sweep, crossings |
+| benches/ | ngspice decks of the signoff benches, their decoders, the logic bench and the agreement bench |
+| model/ | the Python model, its characterisation decks, the model bench and the recorded spread of e (generated by make zero-spread) |
+| tools/ | sizing tables, sequencer power, one-shot conversion, residue sweep, crossings, summary of the spread of e |
 | tables/ | gm/ID and delay tables, generated by tools/gm_id_tables.py |
 | signoff/ | the models and analog configurations, the locked limits copy and the pending list |
 | tests/ | pytest tests, test inputs (cases/) and planted faults (faults/) |
