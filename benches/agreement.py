@@ -61,12 +61,14 @@ def fixture(folder, name):
     seconds."""
     if not IMAGE.is_file():
         raise FileNotFoundError(f"{IMAGE}: no such file (make rtl)")
-    link = folder / f"cosim_{name}.vvp"
+    link = folder / f"cosim_{name.lower()}.vvp"
     if link.is_symlink() or link.exists():
         link.unlink()
     link.symlink_to(IMAGE)
+    # ngspice folds the deck to lower case, so the image is named relative
+    # to the deck's folder, where ngspice runs
     cosim = replaced((ROOT / "benches" / "seq_cosim.inc").read_text(),
-                     "$ROOT/build/rtl/cdsadc_seq_cosim.vvp", str(link))
+                     "$ROOT/build/rtl/cdsadc_seq_cosim.vvp", link.name)
     (folder / "seq_cosim.inc").write_text(cosim)
     converter = (ROOT / "benches" / "include" / "converter.inc").read_text()
     converter = replaced(converter, ".include ../../cells/cdsadc_core.spice",
@@ -99,6 +101,9 @@ def start(corner, current, options, step):
 
 def transistor_result(folder, vdd):
     """Code and charge of the first conversion a deck wrote."""
+    log = (folder / "conversion.log").read_text(errors="replace")
+    if "Unable to open input file" in log:
+        raise conversions.DecodeError(f"{folder}: d_cosim could not open the sequencer image")
     columns = conversions.simulated(conversions.read_table(folder / "conversions.txt"), vdd)
     found = conversions.decode(columns, vdd)
     if not found:

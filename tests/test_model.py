@@ -315,7 +315,7 @@ def test_agreement_fixture_links_its_own_image(tmp_path, monkeypatch):
     monkeypatch.setattr(agreement, "IMAGE", image)
     agreement.fixture(tmp_path, "i4p7")
     cosim = (tmp_path / "seq_cosim.inc").read_text()
-    assert str(tmp_path / "cosim_i4p7.vvp") in cosim and "$ROOT" not in cosim
+    assert 'sim_args=["cosim_i4p7.vvp"]' in cosim and "$ROOT" not in cosim
     assert (tmp_path / "cosim_i4p7.vvp").is_symlink()
     converter = (tmp_path / "converter.inc").read_text()
     assert ".include seq_cosim.inc" in converter and "../" not in converter
@@ -330,3 +330,9 @@ def test_agreement_fixture_needs_the_image(tmp_path, monkeypatch):
 def test_agreement_fixture_refuses_a_changed_include():
     with pytest.raises(spice.SpiceError):
         agreement.replaced("no include here", ".include ../seq_cosim.inc", "x")
+
+
+def test_agreement_fails_when_the_image_does_not_open(tmp_path):
+    (tmp_path / "conversion.log").write_text("/tmp/x/cosim_i0p3.vvp: Unable to open input file.\n")
+    with pytest.raises(agreement.conversions.DecodeError, match="sequencer image"):
+        agreement.transistor_result(tmp_path, 1.2)

@@ -381,7 +381,7 @@ three corners' own characterisation. The margins are listed below.
 | grid_fine_high, most FINE counts after a coarse phase | at most 92 | 73 | 63 | 92 |
 | grid_fine_alone_high, most FINE counts with COARSE skipped | at most 123 | 122 | 119 | **127** |
 | grid_landing, fewest FINE counts after a coarse phase | at least 4 | **1** | **0** | 17 |
-| grid_flagged, in-range conversions flagged with e at its mean | 0 | 0 | 0 | **90** |
+| grid_flagged, in-range conversions flagged with e at its mean | 0 | 0 | 0 | **30** |
 
 Four sigma of e leaves the ZERO lines at every corner, and the comparator's
 trip point dominates it (design review R20). The landing misses at k near
