@@ -782,7 +782,11 @@ The agreement bench starts its three conversion decks together. In its
 first run one of them hung in d_cosim's Icarus start-up after 12 CPU
 seconds while the other two ran on, all three reading one sequencer image.
 Each deck now reaches the image through a link of its own, as signoff links
-it for each of its runs, and the next run of three went through.
+it for each of its runs, and the next run of three went through. In the
+clean-clone CI run at c3dc0d4 none of the three sequencers ran, because
+ngspice folds a deck to lower case and the link was named by its absolute
+path, which held capitals in that clone. The link is now named relative to
+the deck's folder, and the bench fails when d_cosim cannot open the image.
 
 Noise is an estimate, because ngspice has no periodic noise analysis and
 the latch is dynamic. The integrator's noise at OUT is integrated from

@@ -393,10 +393,11 @@ clean-clone run recorded in the README; figures marked crossings come from
      - The agreement bench may split its currents into parallel decks; the
        CPU budget stays open.
      - .ci/run's CPU and wall time in the README.
-     - Open (cpu_budget). The clean-clone run at cff8ae5 took 355.9 CPU
-       minutes; the logic and flow benches add about 4 CPU minutes and the
-       routed power about 4 more. The model and agreement benches are not
-       built yet.
+     - Open (cpu_budget). The clean-clone run at c3dc0d4 took 439.2 CPU
+       minutes and 4953 s wall. The agreement bench took 2053 s wall with
+       its three decks in parallel (84 CPU minutes), the model bench about
+       7 CPU minutes a corner, and its planted fault reruns it at every
+       corner.
    * - R26
      - high
      - The range lines left out the coarse slots that follow a decision in
@@ -465,11 +466,12 @@ README section 2 are ahead of them.
        222 counts.
      - Logic bench cases at 110, 118, 119, 127 and 128 LSB; the model's
        grid_fine_alone_high row; fine_alone_high_linearity; make sweep.
-     - Mended in the RTL. The model's grid gives 122 counts at most at
-       tt, against 123; the mismatch of S is not in the grid. The routed
-       slack from the captured bit was 1.092 ns in a scratch synthesis
-       with ideal clocks against 1.147 ns before the change; the flow
-       bench routes it in CI.
+     - Mended in the RTL. make sweep at tt reads 97 at 96.8 LSB with no
+       flag. The model's grid gives 122 counts at most at tt, against 123,
+       and 127 at ff_hot (signoff/pending); the mismatch of S is not in the
+       grid. The routed slack from the captured bit to the state flops is
+       1.252 ns at the slow corner (CI at c3dc0d4), against 1.362 ns before
+       the change.
    * - R30
      - high
      - The latch decides on the filtered output 16 to 31 ns late, so the

@@ -105,17 +105,23 @@ range plan and the measured overshoot behind S are in doc/design_notes.rst
 ## 3. Results
 
 The figures below come from the clean-clone run of `.ci/run` at commit
-9df7ef0 on this machine (8 cores, with two crossing runs of section 5 beside
-it). cdsadc_refarray and cdsadc_amp are simulated from their extracted
+c3dc0d4 on this machine (8 cores, nothing beside it). cdsadc_refarray and cdsadc_amp are simulated from their extracted
 layouts (capacitance only); every other block is its schematic with junction
 areas and estimated wire loads, the comparator bench launches CMP_EN and
 loads CMP_OUT with the kit's own flop at transistor level, and the sequencer
 runs in d_cosim. The logic and flow rows come from the RTL in Icarus and the
 routed sequencer. The limits are the specification's. The run ended SIGNOFF
-PASS for the drawn core and SIGNOFF OPEN for the converter, whose only
-failed rows are inl and model_agreement, which have no model yet and stand in
-signoff/pending. Both planted faults of the converter's configuration were
-caught.
+PASS for the drawn core and SIGNOFF FAIL for the converter. Two items failed
+outside the pending list. model_agreement gave no value, because ngspice
+folds a deck to lower case and the agreement decks named the sequencer image
+by its absolute path, which held capitals in that clone, so the sequencer
+never ran. Commit 8efe5ee names it relative to the deck's folder, and the
+agreement bench alone was run again in a fresh clone under a mixed-case path
+(section 4). The fault vref_coarse_resistor_short could not be judged,
+because spec:inl already fails at ff_hot without it, and it now stands in
+signoff/pending. The full `.ci/run` was not repeated at 8efe5ee. The other
+failed rows (inl at ff_hot and the model's range margins) stand in
+signoff/pending, and the other two planted faults were caught.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -125,12 +131,14 @@ caught.
 | fullscale_code_typical | 806 to 986 at tt | 916 | | | met |
 | ratio_error (LSB), 10 samples at tt, extracted array | within 0.5 | -0.055 to 0.086 | | | met |
 | input_offset (LSB), 10 samples at tt, 110 C | within 2 | 0.257 to 0.652 | | | met |
-| power (uW) | at most 400 at tt | 368.35 (124.35 analog, 244.00 logic) | | | met |
+| power (uW) | at most 400 at tt | 369.35 (124.35 analog, 245.00 logic) | | | met |
 | phase_margin (deg), worst of 0 and 110 C | at least 55 | 65.0 | 65.9 | 62.2 | met |
 | dumpbuf_phase_margin (deg), worst of 0 and 110 C | at least 55 | 76.4 | 84.3 | 70.5 | met |
 | logic_failures, logic_checked, logic_reset | 0, at least 200, 0 | 0, 235, 0 | | | met |
-| flow_violations, flow_setup_slack (ns), flow_hold_slack (ns) | 0, at least 0, at least 0 | 0, 0.864, 0.080 | | | met |
-| inl, inl_stretch, model_agreement | | | | | open, no model yet |
+| flow_violations, flow_setup_slack (ns), flow_hold_slack (ns) | 0, at least 0, at least 0 | 0, 0.791, 0.074 | | | met |
+| inl (LSB), model | at most 1 | 0.391 | 0.144 | **2.553** | open at ff_hot |
+| inl_stretch (LSB), model | at most 0.5, printed | 0.391 | 0.144 | 2.553 | stretch |
+| model_agreement (LSB) | at most 1 at tt | no value (see above) | | | |
 
 The project's own rows are met in every run. They are listed below.
 
@@ -190,22 +198,21 @@ seq_fine_exit_cmp_out ends FINE on CMP_OUT instead of the captured decision
 and is caught by logic_failures.
 
 The sequencer is routed by flow/flow.py through the kit's stock OpenROAD
-flow in 459 cells with no violation, in about 210 s on one core. It is timed
+flow in 448 cells with no violation, in about 210 s on one core. It is timed
 with one Liberty corner loaded at a time (slow 1.08 V, 125 C and fast
 1.32 V, -40 C), a 5 % derate and the routed SPEF. Its slack figures are
 listed below.
 
 | Figure (ns) | slow | fast |
 |---|---|---|
-| Setup slack | 0.864 | 1.852 |
-| Hold slack | 0.289 | 0.080 |
-| CMP_OUT to the capture flop, setup | 5.594 | |
-| Captured bit to the state flops, setup | 1.362 | |
+| Setup slack | 0.791 | 1.852 |
+| Hold slack | 0.191 | 0.074 |
+| CMP_OUT to the capture flop, setup | 5.619 | |
+| Captured bit to the state flops, setup | 1.252 | |
 
 The power row takes the sequencer from the routed netlist, simulated in
 Icarus with its typical delays and one full-scale conversion's activity, and
-read by OpenSTA with its SPEF (244 uW: sequential 149, clock 71,
-combinational 24). The power bench routes the sequencer again in its own
+read by OpenSTA with its SPEF (245 uW). The power bench routes the sequencer again in its own
 folder, because benches share no results.
 
 The drawn blocks pass signoff's DRC and LVS (`signoff run signoff/core.toml`,
@@ -222,30 +229,26 @@ Their own rows are listed below.
 | cdsadc_refarray | 2550.5 | ![cdsadc_refarray](doc/layout_refarray.png) |
 | cdsadc_amp | 5626.4 | ![cdsadc_amp](doc/layout_amp.png) |
 
-The run took 3828 s wall and 347.7 CPU minutes, against the budget of 180
+The run took 4953 s wall and 439.2 CPU minutes, against the budget of 180
 CPU minutes for the whole of CI (open, cpu_budget). The wall time of each
-converter run, taken from the times of its deck and log with ten runs on
-eight cores and so close to its CPU time, is given below.
+converter run, taken from the times of its deck and log with up to ten runs
+on eight cores and so close to its CPU time, is given below.
 
 | Bench | Runs | Wall time per run (s) |
 |---|---|---|
-| linearity | 3 | 3135 (tt), 3080 (ss_cold), 3696 (ff_hot) |
-| fullscale | 3 | 1430 (tt), 1477 (ss_cold), 1332 (ff_hot) |
-| power, with the flow | 1 | 1229 |
-| offset, 110 C | 10 | 422 to 814 |
-| ratio, extracted array | 10 | 180 to 383 |
-| comparator | 3 | 243 to 283 |
-| flow | 1 | 255 |
+| linearity | 3 | 2197 (tt), 2150 (ss_cold), 2855 (ff_hot) |
+| fullscale | 3 | 989 (tt), 1028 (ss_cold), 916 (ff_hot) |
+| model | 3 | 473 (tt), 428 (ss_cold), 503 (ff_hot) |
+| agreement, three decks in parallel | 1 | 2053 |
+| power, with the flow | 1 | about 1200 (9df7ef0) |
+| offset, 110 C | 10 | 422 to 814 (9df7ef0) |
+| ratio, extracted array | 10 | 180 to 383 (9df7ef0) |
+| comparator | 3 | 243 to 283 (9df7ef0) |
+| flow | 1 | 255 (9df7ef0) |
 | logic | 1 | about 20 |
 | loop, dump_loop | 12 | AC analyses |
 
-A second clean-clone run at cff8ae5, whose only change is one wait task of
-the logic testbench, gave every figure above unchanged and ended the same
-way, in 3171 s wall and 355.9 CPU minutes with nothing beside it. Later
-commits change documents only.
-
-`make sweep` was not run for this landing, so the residue set is not
-recorded yet (open, sweep_record).
+The residue sweep is recorded in section 4.
 
 ## 4. Error model
 
@@ -394,7 +397,9 @@ counts. Each miss stands in signoff/pending.
 The planted fault vref_coarse_resistor_short draws the coarse threshold
 resistor 39.4 um long instead of 98.4 um. S falls to 53 LSB, COARSE lands
 above V_TF for part of every residue, and the model reads an INL of 19.8 LSB
-with 605 missing codes at tt, so spec:inl catches it.
+with 605 missing codes at tt (`signoff sim` of the model bench on a patched
+copy of this landing). signoff itself cannot judge the fault while spec:inl
+fails at ff_hot without it, so the fault stands in signoff/pending.
 
 ## 5. Crossed corners
 
