@@ -138,7 +138,7 @@ signoff/pending, and the other two planted faults were caught.
 | flow_violations, flow_setup_slack (ns), flow_hold_slack (ns) | 0, at least 0, at least 0 | 0, 0.791, 0.074 | | | met |
 | inl (LSB), model | at most 1 | 0.391 | 0.144 | **2.553** | open at ff_hot |
 | inl_stretch (LSB), model | at most 0.5, printed | 0.391 | 0.144 | 2.553 | stretch |
-| model_agreement (LSB) | at most 1 at tt | no value (see above) | | | |
+| model_agreement (LSB) | at most 1 at tt | no value (see above); 1 in the rerun at 8efe5ee (section 4) | | | |
 
 The project's own rows are met in every run. They are listed below.
 
@@ -304,9 +304,11 @@ of -0.94 LSB gives 2.55 LSB, and the row stands in signoff/pending with the
 ratio's cause (design review R21).
 
 The agreement bench at tt (`signoff sim signoff/cdsadc.toml agreement --corner
-tt` on this landing's circuit, schematic blocks with the extracted array and
-amplifier) gave the codes below, so model_agreement reads 1 LSB against its
-limit of 1. The charges agree within 0.18 LSB, and the codes differ by one
+tt`, schematic blocks with the extracted array and amplifier) gave the codes
+below, so model_agreement reads 1 LSB against its limit of 1. The same
+figures came from a run in the working tree of c3dc0d4 and from a run at
+8efe5ee in a fresh clone under a mixed-case path, after `make rtl layout`
+(85 CPU minutes, 29 minutes wall with nothing beside it). The charges agree within 0.18 LSB, and the codes differ by one
 because the model's ZERO lands at a different residue. The bench took 84 CPU
 minutes (28 minutes wall, its three conversions in parallel), and the model
 bench about 7 CPU minutes a corner, so the two add about 105 CPU minutes
