@@ -7,24 +7,28 @@ and counted from the fine threshold as the comparator sees it (V_TF plus the
 comparator's trip point), so a decision reads 1 when the level is above 0."""
 
 import math
+import sys
 from dataclasses import dataclass, field
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from conversions import sequencer_count  # noqa: E402
 
 # ----------------------------------------------------------------------------
-# Sequencer
+# Sequencer, its limits read from the RTL
 # ----------------------------------------------------------------------------
 SLOT_S = 6.25e-9
 COUNT_S = 8 * SLOT_S
-RESET_SHORT = 3
-RESET_LONG = 6
-ZERO_LIMIT = 56
-INTEGRATE_LEN = 28
-COARSE_LIMIT = 33
-GAP_LEN = 2
-FINE_LIMIT = 96
-FINE_ALONE = 127
-CODE_MAX = 1023
+RESET_SHORT = sequencer_count("RESET_SHORT")
+ZERO_LIMIT = sequencer_count("ZERO_LIMIT")
+INTEGRATE_LEN = sequencer_count("INTEGRATE_LEN")
+COARSE_LIMIT = sequencer_count("COARSE_LIMIT")
+GAP_LEN = sequencer_count("GAP_LEN")
+FINE_LIMIT = sequencer_count("FINE_LIMIT")
+FINE_ALONE = sequencer_count("FINE_ALONE")
+CODE_MAX = sequencer_count("CODE_MAX")
+FIRE_SLOT = sequencer_count("FIRE_SLOT")
 UNITS = 4
-FIRE_SLOT = 4
 WINDOW_S = INTEGRATE_LEN * COUNT_S
 
 # The comparator samples 1.5 ns after the falling edge of the fire slot, so
