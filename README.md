@@ -280,9 +280,9 @@ own options 2.19 LSB high, and only reltol 3e-5 with chgtol 1e-15 lies within
 The agreement row is therefore printed beside that spread
 (agreement_options in signoff/pending).
 
-The model's figures at the three corners are listed below (characterisation
-of this landing's circuit with the bench's options, schematic blocks with
-the extracted array and amplifier; the noise is an estimate from `.noise`,
+The model's figures at the three corners are listed below (model bench in
+the clean-clone CI run at c3dc0d4, the model on block figures from schematic
+blocks with the extracted array and amplifier; the noise is an estimate from `.noise`,
 because ngspice has no periodic noise analysis).
 
 | Figure | tt | ss_cold | ff_hot |
@@ -377,7 +377,8 @@ above V_CMR 0.43 mV. The run took 52 minutes on two cores.
 The model bench also prints the range margins over the rppd and cap_cmim
 corners and 0, 27 and 110 C, scaled from the corner's own characterisation,
 with e at plus and minus four sigma. The supply enters only through the
-three corners' own characterisation. The margins are listed below.
+three corners' own characterisation. The margins are listed below (model
+bench, CI at c3dc0d4).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
