@@ -86,10 +86,17 @@ clean:
 	rm -rf $(BUILD)
 
 # ---------------------------------------------------------------------------
-# Where ZERO lands over mismatch at typical, outside CI
+# Where ZERO lands over mismatch at typical, 0, 27 and 110 C, outside CI
 # ---------------------------------------------------------------------------
-# signoff seeds sample N with seed N, so the record lists seeds 1 to 100
+# signoff seeds sample N with seed N, so the record lists seeds 1 to 100 at each temperature
+ZERO_SPREAD_TEMPS := 0 27 110
+ZERO_SPREAD_JOBS  ?= 2
+
 .PHONY: zero-spread
 zero-spread: layout
-	signoff sim signoff/cdsadc.toml zero_spread --corner tt --samples 100 -j 2 --out $(BUILD)/zero_spread
-	$(PYTHON) tools/zero_spread.py $(BUILD)/zero_spread --out model/zero_spread.json
+	for temp in $(ZERO_SPREAD_TEMPS); do \
+	  signoff sim signoff/cdsadc.toml zero_spread --corner tt --at temp=$$temp --samples 100 \
+	    -j $(ZERO_SPREAD_JOBS) --out $(BUILD)/zero_spread_$$temp || exit 1; \
+	done
+	$(PYTHON) tools/zero_spread.py $(foreach temp,$(ZERO_SPREAD_TEMPS),$(BUILD)/zero_spread_$(temp)) \
+	  --out model/zero_spread.json

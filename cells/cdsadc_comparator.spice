@@ -25,7 +25,7 @@ XCCOARSE      seencoarse   VSS          cap_cmim w=25.8u l=25.8u
 * one unit copy, 2.5 uA
 XMPTAIL       ptail        VBN          VSS          VSS  sg13_lv_nmos w=1u  l=2u    ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
-* 32u/2u at about 1 uA: gm/ID 25 (gm_id_nmos_tt, L=2), 0.7 mV pair sigma
+* 32u/2u at 1.2 uA: gm/ID 29 (gm_id_nmos_tt, L=2), 0.7 mV pair sigma
 * (3.9 mV um). The seen device is shared and both threshold devices conduct
 * at all times, so no gate charge moves when REF_SEL changes.
 XMPIN         indrain      seen         ptail        VSS  sg13_lv_nmos w=32u l=2u    ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
@@ -33,28 +33,31 @@ XMPFINE       finedrain    seenref      ptail        VSS  sg13_lv_nmos w=32u l=2
 XMPCOARSE     coarsedrain  seencoarse   ptail        VSS  sg13_lv_nmos w=32u l=2u    ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 
 * drain steering: the idle threshold device is dumped to VDD through a device
-* that holds its drain where the selected one sits
+* that holds its drain where the selected one sits. 4u/0.5u at 0.3 uA/um
+* runs in weak inversion, so the input pair keeps 0.13 V or more of VDS at
+* every corner and stays saturated.
 XMSELN        selb         REF_SEL      VSS          VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
 XMSELP        selb         REF_SEL      VDD          VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
-XMSIN         prep         VDD          indrain      VSS  sg13_lv_nmos w=0.5u l=1u    ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XMSIN         prep         VDD          indrain      VSS  sg13_lv_nmos w=4u   l=0.5u  ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 * dummy: prep carries the same two steering drains as pren, so the
 * StrongARM kick moves both outputs alike
-XMSDUMMY      prep         VSS          VDD          VSS  sg13_lv_nmos w=0.5u l=1u    ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XMSFINE       pren         REF_SEL      finedrain    VSS  sg13_lv_nmos w=0.5u l=1u    ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XMDFINE       VDD          selb         finedrain    VSS  sg13_lv_nmos w=0.5u l=1u    ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XMSCOARSE     pren         selb         coarsedrain  VSS  sg13_lv_nmos w=0.5u l=1u    ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XMDCOARSE     VDD          REF_SEL      coarsedrain  VSS  sg13_lv_nmos w=0.5u l=1u    ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XMSDUMMY      prep         VSS          VDD          VSS  sg13_lv_nmos w=4u   l=0.5u  ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XMSFINE       pren         REF_SEL      finedrain    VSS  sg13_lv_nmos w=4u   l=0.5u  ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XMDFINE       VDD          selb         finedrain    VSS  sg13_lv_nmos w=4u   l=0.5u  ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XMSCOARSE     pren         selb         coarsedrain  VSS  sg13_lv_nmos w=4u   l=0.5u  ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XMDCOARSE     VDD          REF_SEL      coarsedrain  VSS  sg13_lv_nmos w=4u   l=0.5u  ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 
-* 360 kohm rhigh loads: gain about 8 at 1 uA, outputs near 0.85 V
-XRLOADP       VDD          prep         VSS          rhigh w=0.5u l=132u b=0
-XRLOADN       VDD          pren         VSS          rhigh w=0.5u l=132u b=0
+* 260 kohm rhigh loads: 0.31 V drop, gain 8.6 at 27 C and 5.8 at 110 C
+XRLOADP       VDD          prep         VSS          rhigh w=0.5u l=88u b=0
+XRLOADN       VDD          pren         VSS          rhigh w=0.5u l=88u b=0
 
-* second stage: half a unit (1.25 uA), 240 kohm loads, gain about 4. With the
-* latch input capacitors the StrongARM kick dies in about 12 ns, and it stays
-* off the first stage and the filters.
+* second stage: 1.6 uA, 240 kohm loads, gain about 4.6. With the latch input
+* capacitors the StrongARM kick dies in about 12 ns, and it stays off the
+* first stage and the filters. 4u/1u keeps its 2.8 mV pair sigma under
+* 0.4 mV at the input.
 XMSTAGETAIL   stagetail    VBN          VSS          VSS  sg13_lv_nmos w=1u  l=4u    ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMSTAGEP      latchn       prep         stagetail    VSS  sg13_lv_nmos w=2u  l=0.5u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMSTAGEN      latchp       pren         stagetail    VSS  sg13_lv_nmos w=2u  l=0.5u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMSTAGEP      latchn       prep         stagetail    VSS  sg13_lv_nmos w=4u  l=1u    ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XMSTAGEN      latchp       pren         stagetail    VSS  sg13_lv_nmos w=4u  l=1u    ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 XRSTAGEP      VDD          latchp       VSS          rhigh w=0.5u l=88u b=0
 XRSTAGEN      VDD          latchn       VSS          rhigh w=0.5u l=88u b=0
 
@@ -163,12 +166,14 @@ XMFIREP       fire         slave        VDD          VDD  sg13_lv_pmos w=2u    l
 * ----------------------------------------------------------------------------
 XMTAIL        tail         fire         VSS          VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 
-* 4u/0.26u: 5.4 mV pair sigma, 0.2 mV at the input behind both stages
+* 4u/0.26u: 5.4 mV pair sigma, 0.15 to 0.3 mV at the input behind both stages
 XMINP         nodep        latchn       tail         VSS  sg13_lv_nmos w=4u    l=0.26u ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
 XMINN         noden        latchp       tail         VSS  sg13_lv_nmos w=4u    l=0.26u ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
 
-XMLN1         outn         outp         nodep        VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XMLN2         outp         outn         noden        VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+* 4u/0.26u: this pair's VTH and length spread, over the preamplifier gain,
+* sets most of the trip spread, and the gain halves at 110 C
+XMLN1         outn         outp         nodep        VSS  sg13_lv_nmos w=4u    l=0.26u ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+XMLN2         outp         outn         noden        VSS  sg13_lv_nmos w=4u    l=0.26u ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
 XMLP1         outn         outp         VDD          VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XMLP2         outp         outn         VDD          VDD  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
@@ -189,6 +194,12 @@ XMLP2         outp         outn         VDD          VDD  sg13_lv_pmos w=1u    l
 * and decided against 290 mV.
 XCOUTP        outp         VSS          cap_cmim w=5.2u l=5.2u
 XCOUTN        outn         VSS          cap_cmim w=5.2u l=5.2u
+
+* 20 fF on each internal node. With junction capacitance alone, the Newton
+* iterate ran away at the fire edge in some mismatch samples (design notes
+* 1.18).
+XCNODEP       nodep        VSS          cap_cmim w=3.7u l=3.7u
+XCNODEN       noden        VSS          cap_cmim w=3.7u l=3.7u
 
 * precharge
 XMPRE1        outn         fire         VDD          VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u

@@ -905,3 +905,81 @@ lone fine pulse about 1 % short. The failure is listed below.
        with the error only delayed over about three counts. The doubled
        feed is not drawn yet, so the array and its layout are unchanged in
        this landing.
+
+1.18 ZERO at 110 C over mismatch
+--------------------------------
+
+The comparator's trip point spread 2.4 times more at 110 C than at 27 C,
+so e, where ZERO lands, left the ZERO lines on some samples at 110 C. The
+figures below come from ``signoff sim`` of the zero_spread and comparator
+benches and from scratch runs of the model's trip deck over seeds 1 to 30
+(trip point in mV, 14 bisecting fires), all at tt unless a corner is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The zero_spread rows at 110 C read a sigma of e of 12.5 LSB against
+       4.2 and one sample at 22.2 LSB against 19.76 (10 samples). The trip
+       point spread 3.3 mV at 27 C and 6.5 mV at 110 C over 30 samples.
+     - The first stage's input pair and its 0.5u/1u steering devices sat in
+       triode (VDS of 50 mV at tt, 14 mV at ss_cold), so the first stage
+       gained 3.5 at 27 C and 2.4 at 110 C, and the two stages 16 and 7.5.
+       With mismatch on one group at a time, the StrongARM's 1u/0.13u NMOS
+       latch pair gave 4.8 mV of the trip spread at 110 C (about 45 mV at
+       the latch inputs), the preamplifier 1.85 mV and the latch's input
+       pair 0.85 mV. The latch's share grows as the preamplifier's rhigh
+       loads and gm/ID fall with temperature.
+     - Steering devices 4u/0.5u in weak inversion, so the input pair keeps
+       0.13 V of VDS or more at every corner, 260 kohm first-stage loads, a
+       4u/1u second-stage pair and a 4u/0.26u NMOS latch pair. The stages
+       gain 8.6 and 40 at 27 C and 5.8 and 18.6 at 110 C. make zero-spread
+       (100 samples at each of 0, 27 and 110 C) reads a trip point sigma of
+       0.79, 0.83 and 0.99 mV and a sigma of e of 2.53, 2.56 and 2.79 LSB.
+       The preamplifier's input pair (0.79 mV at 110 C in the group runs)
+       and loads (0.58 mV) now lead.
+   * - Attempts on the NMOS latch pair alone, mismatch on that pair only,
+       110 C, with the old preamplifier: 1u/0.5u gave 2.9 mV, 2u/0.5u
+       1.42 mV and 2u/1u 1.47 mV. With the new preamplifier, full mismatch:
+       2u/0.5u 1.14 mV, 2u/0.26u 1.14 mV, 3u/0.35u 1.02 mV and 4u/0.26u
+       0.99 mV. Wider 1u/176u loads gave 1.16 mV, and a 48u/2u input pair
+       1.08 mV with one of 30 trip decks stopped by a singular operating
+       point, so neither was kept.
+     - The latch pair's VTH spread (11 mV at 1u/0.13u) and the length
+       spread of a minimum device, referred through the low preamplifier
+       gain.
+     - 4u/0.26u with the preamplifier fix above.
+   * - make zero-spread lost one trip deck in 100 to "timestep too small"
+       about 0.2 ns after the fire edge ("trouble with node vdd";
+       ``set ngdebug``: node vdd is nan): sample 58 at 0 C with a 2u/0.5u
+       NMOS latch pair, sample 32 at 27 C with 4u/0.26u, and sample 86 at
+       0 C with 4u/0.26u and 20 fF on the internal nodes.
+     - The Newton runaway of 1.9 and 1.10, at the fire edge, where the
+       StrongARM's internal nodes fall by half a volt within one step. The
+       trip deck ran at the converter benches' chgtol of 1e-13. Fired 80
+       times within 20 uV of its own trip point, the three samples stopped
+       7, 7 and 10 times.
+     - The trip deck runs at chgtol 1e-14, as the comparator bench does,
+       and the three samples then stopped in none of their 80 fires, at
+       about the same CPU. 20 fF cmim on each internal node (nodep, noden)
+       is kept, because it alone cleared samples 58 and 32 at chgtol
+       1e-13 and so lowers the risk in the converter benches.
+   * - make zero-spread lost 1 to 3 levels or trip decks in 100 at each
+       temperature to "singular matrix", which the model's runner counted
+       as a failed run although the operating point was then found by gmin
+       or source stepping. In one trip deck at 0 C (sample 19) every
+       stepping failed and the operating point fell back to a transient
+       one, which the runner did not refuse for the trip deck.
+     - The warnings named the unit gates' latch and pulse nodes, the
+       comparator's output latch and the amplifier's Miller zero nodes.
+       Skipping the plain Newton start or 1 Tohm from every node to ground
+       moved them to other samples.
+     - The runner now refuses a transient operating point in every deck
+       and lets a singular matrix on the way to an operating point pass.
+       The core and trip decks give Newton the idle logic levels as a
+       ``.nodeset`` and start the output latch at 0, after which sample 19
+       found its operating point by gmin stepping.

@@ -326,11 +326,12 @@ clean-clone run recorded in the README; figures marked crossings come from
        at the six crossings; logic bench cases with CMP_OUT changing at the
        capture edge; flow slack on CMP_OUT with its arrival from the
        comparator bench.
-     - Met. Decision margin 10.36, 5.11 and 11.69 ns at tt, ss_cold and
-       ff_hot (CI, schematic comparator with kit flops) and 5.78 ns at ss,
-       1.08 V, 110 C (crossings), against 1 ns. The 5 uA conversion there
-       gives 932 with no flag (crossings). CMP_OUT slack 5.59 ns at the
-       slow corner (flow, routed).
+     - Met. Decision margin 10.86, 7.56 and 11.83 ns at tt, ss_cold and
+       ff_hot (comparator bench, schematic comparator with kit flops) and
+       7.39 ns at ss, 1.08 V, 110 C (the same bench at the crossings),
+       against 1 ns. The 5 uA conversion there gives a code with no flag
+       (crossings, README section 5). CMP_OUT slack at the slow corner in
+       README section 3 (flow, routed).
    * - R20
      - high
      - ZERO ran 11 to 37 counts over ten offset samples, so e has a sigma
@@ -338,11 +339,10 @@ clean-clone run recorded in the README; figures marked crossings come from
      - At least 100 block-level mismatch samples measure e, and its
        dominant term is cut.
      - A make target of 100 samples with a named seed; the model's e term.
-     - Open. make zero-spread at tt: e has a sigma of 6.24 LSB over 100
-       samples (seeds 1 to 100), 5.75 LSB of it from the comparator's trip
-       point (2.81 mV sigma against its 1 mV budget), so four sigma leaves
-       the ZERO lines (grid_zero_low and grid_zero_high in
-       signoff/pending).
+     - Mended (R31). make zero-spread, 100 samples at each of 0, 27 and
+       110 C (seeds 1 to 100): e has a sigma of 2.53, 2.56 and 2.79 LSB and
+       the comparator's trip point 0.79, 0.83 and 0.99 mV, so four sigma of
+       e lies within -11.8 and +10.9 LSB, inside the ZERO lines.
    * - R21
      - medium
      - The ratio read -0.543 and -0.663 LSB at two crossings at 1.08 V,
@@ -382,10 +382,10 @@ clean-clone run recorded in the README; figures marked crossings come from
        own trip point, and the distance gets its own bound.
      - comparator bench: comparator_decisions, comparator_trip_distance.
      - Met. No wrong decision at the three corners or the six crossings.
-       The trip points lie 0.028, 0.074 and 0.006 LSB apart at tt,
-       ss_cold and ff_hot (CI) and at most 0.100 LSB at the crossings. The
-       0.1 to 0.2 mV seen before came from the bench's 20 mV presets
-       (design notes 1.11).
+       The trip points lie 0.012, 0.071 and 0.004 LSB apart at tt,
+       ss_cold and ff_hot and at most 0.071 LSB at the crossings
+       (comparator bench). The 0.1 to 0.2 mV seen before came from the
+       bench's 20 mV presets (design notes 1.11).
    * - R25
      - high
      - The model and agreement benches add about 45 CPU minutes to a CI
@@ -485,3 +485,11 @@ README section 2 are ahead of them.
        bounds from above.
      - The model's grid_landing row at every corner.
      - Open (signoff/pending, grid_landing).
+   * - R31
+     - high
+     - At 110 C the trip point spread 6.5 mV and e 12.5 LSB, so ZERO ran
+       out on some chips.
+     - Preamplifier stages saturated, 4u/0.26u latch pair (design notes
+       1.18).
+     - zero_spread_hot rows, make zero-spread at 0, 27 and 110 C.
+     - Mended.

@@ -75,10 +75,10 @@ set capture [at_mean_arrival capture_clk]
 # ahead of the falling edge of slot 4 that the comparator fires after, so the
 # capture on the rising edge of slot 7 needs no multicycle.
 # The slowest decision, 1 uV beyond its trip point, settles at the capture
-# flop's input 9.68 ns after that falling edge at ss_cold (comparator bench at
-# the three corners; 9.00 ns at ss, 1.08 V, 110 C in make crossings). No
-# decision can change CMP_OUT before the earliest fire, 1.07 ns at ff, 1.32 V,
-# 0 C (make crossings).
+# flop's input 7.22 ns after that falling edge at ss_cold (comparator bench at
+# the three corners) and 7.39 ns at ss, 1.08 V, 110 C (the same bench at the
+# crossings of make crossings), so 9.7 ns keeps 2.3 ns in hand. No decision
+# can change CMP_OUT before the earliest fire, 1.07 ns at ff, 1.32 V, 0 C.
 set_input_delay {*}$capture -max [expr {34.375 + 9.7}] [get_ports CMP_OUT]
 set_input_delay {*}$capture -min [expr {34.375 + 1.0}] [get_ports CMP_OUT]
 

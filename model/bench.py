@@ -7,6 +7,7 @@ model's parameters from them, and prints the model's figures over every
 code and its range margins as "name = value" lines."""
 
 import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -86,12 +87,24 @@ def parameters(figures):
 
 
 def zero_spread(path=ZERO_SPREAD):
-    """Sigma of e in LSB from the recorded mismatch run."""
+    """Sigma of e in LSB at every grid temperature, {temp: sigma}, from the
+    recorded mismatch runs."""
     try:
-        record = json.loads(Path(path).read_text())
-        return float(record["sigma_lsb"])
+        summaries = json.loads(Path(path).read_text())["temperatures"]
     except (OSError, ValueError, KeyError, TypeError) as error:
-        raise ValueError(f"{path}: no readable sigma_lsb ({error})") from None
+        raise ValueError(f"{path}: no summaries by temperature ({error}), rerun make zero-spread") from None
+
+    sigmas = {}
+    for temp in range_margins.TEMPERATURES:
+        key = f"{temp:g}"
+        try:
+            sigma = float(summaries[key]["sigma_lsb"])
+        except (KeyError, ValueError, TypeError) as error:
+            raise ValueError(f"{path}: no readable sigma_lsb at {key} C ({error})") from None
+        if not math.isfinite(sigma) or sigma < 0:
+            raise ValueError(f"{path}: sigma_lsb at {key} C is {sigma}")
+        sigmas[temp] = sigma
+    return sigmas
 
 
 # ----------------------------------------------------------------------------
@@ -115,7 +128,8 @@ def report(params, transfer, margins=None, sigma_e=None):
     ]
     if margins is not None:
         lines += [
-            ("sigma_e_lsb", f"{sigma_e:.2f}"),
+            ("sigma_e_lsb", f"{max(sigma_e.values()):.2f}"),
+            *((f"sigma_e_lsb_{temp:g}", f"{sigma:.2f}") for temp, sigma in sigma_e.items()),
             ("grid_zero_counts_min", margins.zero_min),
             ("grid_zero_counts_max", margins.zero_max),
             ("grid_fine_counts_max", margins.fine_max),

@@ -37,6 +37,32 @@ TRIP_SEED_OFFSET = 1000003
 SEED = re.compile(r"^\s*\.option\b.*\bseed\s*=\s*(\d+)", re.I | re.M)
 
 # ----------------------------------------------------------------------------
+# Logic levels at rest
+# ----------------------------------------------------------------------------
+# CLK, CMP_EN and the fire low, REF_SEL high and the slave latch at 1. Given
+# to Newton as a start, they kept the operating point search off states
+# where gmin and source stepping failed in some mismatch samples.
+RESTING_HIGH = ("rclockb", "chainoff", "rgate", "margin2", "margin4", "delayb", "masterb",
+                "outp", "outn", "nodep", "noden")
+RESTING_LOW  = ("rclock", "rpulseb", "margin1", "margin3", "delay", "master", "fire", "selb",
+                "setq", "resetq")
+
+
+def nodeset(levels):
+    """A .nodeset card from {node: volts}, a few nodes a line."""
+    items = [f"v({node})={value:.6g}" for node, value in levels.items()]
+    lines = [" ".join(items[start:start + 4]) for start in range(0, len(items), 4)]
+    return ".nodeset " + "\n+ ".join(lines) + "\n"
+
+
+def resting(instance, vdd):
+    """Levels of the comparator instance at rest, {node: volts}."""
+    levels = {f"{instance}.{node}": vdd for node in RESTING_HIGH}
+    levels.update({f"{instance}.{node}": 0.0 for node in RESTING_LOW})
+    return levels
+
+
+# ----------------------------------------------------------------------------
 # Fixture shared by both decks
 # ----------------------------------------------------------------------------
 FIXTURE = """\
@@ -114,11 +140,12 @@ XCMP     out vtf vtc ref_sel clk cmp_en cmp_out vbn vdd 0 cdsadc_comparator
 
 * Every fire starts with the fire path at rest and the SR latch at 0
 .ic v(xcmp.slave)={vdd} v(xcmp.slaveb)=0 v(xcmp.q)=0 v(xcmp.qb)={vdd}
-
+{resting}
 * The plain Newton start never converges here and gmin stepping always
-* follows. In 2 of 100 mismatch samples the failed start printed "singular
-* matrix", which fails the run, so it is skipped.
-.option noopiter
+* follows, so it is skipped. With chgtol 1e-13 about one sample in 100
+* stopped with "timestep too small" just after the fire edge, where the
+* StrongARM's nodes move half a volt in one step; 1e-14 costs little here.
+.option noopiter chgtol=1e-14
 .save v(out) v(vtf) v(cmp_out)
 
 .control
@@ -262,7 +289,7 @@ def trip_deck(corner, options, step):
                    enable=RISE_S + CLOCK_TO_Q_S, enable_end=RISE_S + CLOCK_TO_Q_S + 0.1e-9,
                    disable=RISE_S + SLOT_S + CLOCK_TO_Q_S,
                    disable_end=RISE_S + SLOT_S + CLOCK_TO_Q_S + 0.1e-9,
-                   capture=CAPTURE_S, stop=STOP_S)
+                   capture=CAPTURE_S, stop=STOP_S, resting=nodeset(resting("xcmp", corner.vdd)))
 
 
 def trip(corner, options, step):

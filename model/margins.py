@@ -3,9 +3,9 @@
 # ============================================================================
 """ZERO and FINE counts and the coarse landing of the model over the
 resistor and capacitor corners and the temperature range, with the spread
-of e, from the parameters of one characterised corner. Z and S follow rppd
-times cap_cmim, so the grid scales the thresholds by the kit's rppd and the
-steps by its cap_cmim."""
+of e at each temperature, from the parameters of one characterised corner.
+Z and S follow rppd times cap_cmim, so the grid scales the thresholds by
+the kit's rppd and the steps by its cap_cmim."""
 
 import itertools
 import os
@@ -110,13 +110,19 @@ def charges():
 
 def grid(parameters, resistance, capacitance, sigma_e_lsb, here):
     """Counts over every resistor corner, capacitor corner, temperature and
-    e at plus and minus four sigma. here = (res, cap, temp) of the
-    characterised corner, whose R and C the ratios are taken against."""
+    e at plus and minus four sigma of that temperature. sigma_e_lsb =
+    {temp: sigma of e in LSB}; here = (res, cap, temp) of the characterised
+    corner, whose R and C the ratios are taken against."""
+    missing = [f"{temp:g} C" for temp in TEMPERATURES if temp not in sigma_e_lsb]
+    if missing:
+        raise ValueError(f"no sigma of e at {', '.join(missing)}")
+
     r0, c0 = resistance[(here[0], here[2])], capacitance[(here[1], here[2])]
     result = Margins(10**6, -1, -1, -1, 10**6, 10**6, 0, {})
     for res, cap, temp in itertools.product(RES_CORNERS, CAP_CORNERS, TEMPERATURES):
         point = scaled(parameters, resistance[(res, temp)] / r0, capacitance[(cap, temp)] / c0)
-        for e_lsb in (-SIGMAS * sigma_e_lsb, 0.0, SIGMAS * sigma_e_lsb):
+        sigma = sigma_e_lsb[temp]
+        for e_lsb in (-SIGMAS * sigma, 0.0, SIGMAS * sigma):
             # a larger e needs more ZERO counts, so the start moves down
             offset = -e_lsb * point.lsb_v
             for charge in charges():

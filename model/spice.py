@@ -14,7 +14,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CORE = ROOT / "cells" / "cdsadc_core.spice"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-FATAL = re.compile(r"^\s*error\b|\berror:|timestep too small|singular matrix|no such vector", re.I)
+FATAL = re.compile(r"^\s*error\b|\berror:|timestep too small|no such vector", re.I)
+
+# A singular matrix on the way to an operating point is a warning only,
+# since ngspice then steps gmin or the sources. A search that fails falls
+# back to a transient operating point, which can leave latches and
+# references away from their DC state, so that is refused instead.
+FALLBACK = re.compile(r"transient op", re.I)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
 
@@ -106,9 +112,7 @@ def run(deck, name, folder, needed=()):
     (folder / f"{name}.log").write_text(log)
     if completed.returncode != 0:
         raise SpiceError(f"{name}: ngspice exited with {completed.returncode} (see {folder / name}.log)")
-    fatal = [line for line in log.splitlines() if FATAL.search(line) and not line.startswith("Circuit:")]
-    if fatal:
-        raise SpiceError(f"{name}: {fatal[0].strip()}")
+    check_log(name, log)
     figures = parse_figures(log)
     for figure in needed:
         value = figures.get(figure)
@@ -117,3 +121,14 @@ def run(deck, name, folder, needed=()):
         if value != value or abs(value) == float("inf"):
             raise SpiceError(f"{name}: figure {figure} is {value}")
     return figures
+
+
+
+def check_log(name, log):
+    """Fails on an ngspice error, a stopped transient or an operating point
+    that fell back to a transient one."""
+    fatal = [line for line in log.splitlines() if FATAL.search(line) and not line.startswith("Circuit:")]
+    if fatal:
+        raise SpiceError(f"{name}: {fatal[0].strip()}")
+    if FALLBACK.search(log):
+        raise SpiceError(f"{name}: the operating point failed and fell back to a transient one")

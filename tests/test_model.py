@@ -2,6 +2,7 @@
 # test_model.py   conversion model, transfer figures and margins
 # ============================================================================
 
+import json
 import math
 import sys
 from dataclasses import replace
@@ -21,6 +22,7 @@ from model import spice  # noqa: E402
 
 LSB_V = 2.5e-6 * 3.125e-9 / 16e-12
 LSB_A = 2.5e-6 * 3.125e-9 / adc.WINDOW_S
+RECORD = ROOT / "tests" / "cases" / "zero_spread_temps" / "record.json"
 
 
 def ideal(**changes):
@@ -198,11 +200,45 @@ def test_parameters_nan_figure_fails():
         bench.parameters(figures(coarse_step_v=float("nan")))
 
 
-def test_zero_spread_record(tmp_path):
+def test_zero_spread_record_by_temperature():
+    assert bench.zero_spread(RECORD) == {0.0: 2.0, 27.0: 4.0, 110.0: 10.0}
+
+
+def edited(tmp_path, change):
+    record = json.loads(RECORD.read_text())
+    change(record)
+    path = tmp_path / "zero_spread.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+@pytest.mark.parametrize("key", ["0", "27", "110"])
+def test_zero_spread_missing_temperature_fails(tmp_path, key):
+    path = edited(tmp_path, lambda record: record["temperatures"].pop(key))
+    with pytest.raises(ValueError, match=f"no readable sigma_lsb at {key} C"):
+        bench.zero_spread(path)
+
+
+def test_zero_spread_needs_the_exact_key(tmp_path):
+    def renamed(record):
+        record["temperatures"]["110.0"] = record["temperatures"].pop("110")
+    with pytest.raises(ValueError, match="at 110 C"):
+        bench.zero_spread(edited(tmp_path, renamed))
+
+
+@pytest.mark.parametrize("value", ["4.1O", None, "nan", -1.0])
+def test_zero_spread_garbled_sigma_fails(tmp_path, value):
+    path = edited(tmp_path, lambda record: record["temperatures"]["27"].update(sigma_lsb=value))
+    with pytest.raises(ValueError, match="27 C"):
+        bench.zero_spread(path)
+
+
+def test_zero_spread_single_run_record_fails(tmp_path):
     path = tmp_path / "zero_spread.json"
     path.write_text('{"sigma_lsb": 3.5}')
-    assert bench.zero_spread(path) == 3.5
-    path.write_text('{"mean_lsb": 3.5}')
+    with pytest.raises(ValueError, match="no summaries by temperature"):
+        bench.zero_spread(path)
+    path.write_text('{"temperatures": ')
     with pytest.raises(ValueError):
         bench.zero_spread(path)
     with pytest.raises(ValueError):
@@ -217,17 +253,33 @@ def test_report_lines_parse_back():
     assert parsed["z_lsb"] == pytest.approx(26.0)
 
 
+@pytest.mark.parametrize("sigma_e", [{0.0: 2.0, 27.0: 4.0, 110.0: 10.0}, {0.0: 10.0, 27.0: 4.0, 110.0: 2.0}])
+def test_report_takes_the_largest_sigma(sigma_e):
+    params = ideal()
+    found = margins.Margins(20, 33, 80, 100, 6, 7, 0, {})
+    lines = bench.report(params, adc.transfer(params, step_lsb=0.5), found, sigma_e)
+    parsed = spice.parse_figures("\n".join(lines))
+    assert parsed["sigma_e_lsb"] == pytest.approx(10.0)
+    for temp, sigma in sigma_e.items():
+        assert parsed[f"sigma_e_lsb_{temp:g}"] == pytest.approx(sigma)
+
+
 # ----------------------------------------------------------------------------
 # Margins over the passives
 # ----------------------------------------------------------------------------
-def passives(wcs_factor):
+def passives(wcs_factor, temp_factors=None):
+    temp_factors = temp_factors or {}
     resistance, capacitance = {}, {}
     for temp in margins.TEMPERATURES:
         for name, factor in (("res_wcs", wcs_factor), ("res_typ", 1.0), ("res_bcs", 2 - wcs_factor)):
-            resistance[(name, temp)] = 50e3 * factor
+            resistance[(name, temp)] = 50e3 * factor * temp_factors.get(temp, 1.0)
         for name in margins.CAP_CORNERS:
             capacitance[(name, temp)] = 16e-12
     return resistance, capacitance
+
+
+def sigmas(value):
+    return {temp: value for temp in margins.TEMPERATURES}
 
 
 def test_scaled_thresholds_follow_resistance():
@@ -248,7 +300,7 @@ def test_scaled_steps_follow_capacitance():
 @pytest.mark.parametrize("wcs_factor", [1.1, 0.9])
 def test_grid_finds_both_extremes(wcs_factor):
     resistance, capacitance = passives(wcs_factor)
-    found = margins.grid(ideal(), resistance, capacitance, 0.0, ("res_typ", "cap_typ", 27.0))
+    found = margins.grid(ideal(), resistance, capacitance, sigmas(0.0), ("res_typ", "cap_typ", 27.0))
     # Z of 26 LSB at 0.9 and 1.1 of nominal, ZERO lands 0.3 LSB up
     assert found.zero_min == math.ceil(0.9 * 26 - 0.3 + 1e-9)
     assert found.zero_max == math.ceil(1.1 * 26 - 0.3 + 1e-9)
@@ -256,10 +308,29 @@ def test_grid_finds_both_extremes(wcs_factor):
 
 def test_grid_e_spread_widens_zero():
     resistance, capacitance = passives(1.0)
-    narrow = margins.grid(ideal(), resistance, capacitance, 0.0, ("res_typ", "cap_typ", 27.0))
-    wide = margins.grid(ideal(), resistance, capacitance, 2.0, ("res_typ", "cap_typ", 27.0))
+    narrow = margins.grid(ideal(), resistance, capacitance, sigmas(0.0), ("res_typ", "cap_typ", 27.0))
+    wide = margins.grid(ideal(), resistance, capacitance, sigmas(2.0), ("res_typ", "cap_typ", 27.0))
     assert wide.zero_max - narrow.zero_max == 8
     assert narrow.zero_min - wide.zero_min == 8
+
+
+# rppd 10 % up at 0 C and down at 110 C puts Z at 28.6 and 23.4 LSB, so a
+# sigma taken at the wrong temperature gives other counts
+@pytest.mark.parametrize("sigma_e, zero_min, zero_max, place", [
+    ({0.0: 0.0, 27.0: 0.0, 110.0: 2.0}, 16, 32, " 110 C,"),
+    ({0.0: 2.0, 27.0: 0.0, 110.0: 0.0}, 21, 37, " 0 C,"),
+])
+def test_grid_takes_each_temperature_own_sigma(sigma_e, zero_min, zero_max, place):
+    resistance, capacitance = passives(1.0, {0.0: 1.1, 110.0: 0.9})
+    found = margins.grid(ideal(), resistance, capacitance, sigma_e, ("res_typ", "cap_typ", 27.0))
+    assert (found.zero_min, found.zero_max) == (zero_min, zero_max)
+    assert place in found.worst["zero_min"] and place in found.worst["zero_max"]
+
+
+def test_grid_missing_temperature_fails():
+    resistance, capacitance = passives(1.0)
+    with pytest.raises(ValueError, match="110 C"):
+        margins.grid(ideal(), resistance, capacitance, {0.0: 1.0, 27.0: 1.0}, ("res_typ", "cap_typ", 27.0))
 
 
 # ----------------------------------------------------------------------------
@@ -303,8 +374,8 @@ def test_figure_lines():
 def test_grid_flags_fine_overflow_not_the_top_of_the_range():
     resistance, capacitance = passives(1.0)
     here = ("res_typ", "cap_typ", 27.0)
-    assert margins.grid(ideal(), resistance, capacitance, 0.0, here).flagged == 0
-    wide = margins.grid(ideal(vtc_v=0.8 - 130 * LSB_V), resistance, capacitance, 0.0, here)
+    assert margins.grid(ideal(), resistance, capacitance, sigmas(0.0), here).flagged == 0
+    wide = margins.grid(ideal(vtc_v=0.8 - 130 * LSB_V), resistance, capacitance, sigmas(0.0), here)
     assert wide.flagged > 0
     assert wide.fine_alone_max == adc.FINE_ALONE
 

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import blocks, spice  # noqa: E402
-from model.spice import Corner, SpiceError  # noqa: E402
+from model.spice import SpiceError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 CORE = (CASES / "model_blocks_core.spice").read_text()
@@ -251,26 +250,41 @@ def test_pulse_charge_noise():
 # ---------------------------------------------------------------------------
 # Operating point guard
 # ---------------------------------------------------------------------------
-def fake_run(log_name, figures):
-    def run(deck, name, folder, needed=()):
-        target = Path(folder) / name
-        target.mkdir(parents=True, exist_ok=True)
-        shutil.copy(CASES / log_name, target / f"{name}.log")
-        return figures
-    return run
+def test_transient_operating_point_fails():
+    with pytest.raises(SpiceError, match="transient"):
+        spice.check_log("levels", (CASES / "model_blocks_transient_op.log").read_text())
 
 
-def corner_in(folder):
-    return Corner("tt", 1.2, 27.0, folder / "header.spice", folder / "cells.spice", folder)
+def test_clean_operating_point_passes():
+    spice.check_log("levels", (CASES / "model_blocks_clean_op.log").read_text())
 
 
-def test_transient_operating_point_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "run", fake_run("model_blocks_transient_op.log", {"vcmr_v": 0.78}))
+def test_singular_matrix_on_the_way_to_the_operating_point_passes():
+    log = ("Note: Starting dynamic gmin stepping\n"
+           "Warning: singular matrix:  check node xcore.pulse3\n"
+           "Note: Dynamic gmin stepping completed\nvcmr_v = 0.78\n")
+    spice.check_log("levels", log)
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 9.85e-09, timestep = 1.25e-22",
+    "Error: measure  reading  find(AT) : out of interval",
+    "Error: no such vector difference",
+])
+def test_stopped_or_broken_run_fails(line):
     with pytest.raises(SpiceError):
-        blocks.run("* deck\n.end\n", "levels", corner_in(tmp_path), needed=("vcmr_v",))
+        spice.check_log("trip", "fire 0 12.5 1\n" + line + "\n")
 
 
-def test_clean_operating_point_passes(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "run", fake_run("model_blocks_clean_op.log", {"vcmr_v": 0.7797318}))
-    figures = blocks.run("* deck\n.end\n", "levels", corner_in(tmp_path), needed=("vcmr_v",))
-    assert figures == {"vcmr_v": 0.7797318}
+def test_idle_start_holds_the_logic_levels():
+    start = blocks.idle_start(1.08)
+    first, *rest = start.splitlines()
+    assert first.startswith(".ic ") and "v(xcore.xcmp.q)=0" in first and "v(xcore.xcmp.qb)=1.08" in first
+    card = " ".join(line.lstrip("+ ") for line in rest)
+    assert rest[0].startswith(".nodeset ")
+    # EN and CLK low: every store and pulse low, every PULSEB high
+    for unit in range(4):
+        assert f"v(xcore.xgate.store{unit})=0 " in card + " "
+        assert f"v(xcore.pulse{unit})=0 " in card + " "
+        assert f"v(xcore.pulseb{unit})=1.08" in card
+    assert "v(xcore.xcmp.fire)=0" in card and "v(xcore.xcmp.rgate)=1.08" in card

@@ -165,3 +165,30 @@ def test_input_noise_known_answer():
 def test_input_noise_refuses_bad_figures(output, gain):
     with pytest.raises(ValueError):
         comparator.input_noise(output, gain)
+
+
+# ---------------------------------------------------------------------------
+# Newton start at rest
+# ---------------------------------------------------------------------------
+def test_nodeset_card():
+    assert comparator.nodeset({"a": 1.2, "b": 0.0}) == ".nodeset v(a)=1.2 v(b)=0\n"
+    card = comparator.nodeset({f"n{index}": 0.5 for index in range(5)})
+    assert card.splitlines() == [".nodeset v(n0)=0.5 v(n1)=0.5 v(n2)=0.5 v(n3)=0.5", "+ v(n4)=0.5"]
+
+
+def test_resting_levels_follow_the_gates():
+    levels = comparator.resting("xcmp", 1.08)
+    # CLK low through two inverters, the chain held off, fire low under a slave at 1
+    assert levels["xcmp.rclockb"] == 1.08 and levels["xcmp.rclock"] == 0
+    assert levels["xcmp.chainoff"] == 1.08 and levels["xcmp.rpulseb"] == 0
+    chain = ["rgate", "margin1", "margin2", "margin3", "margin4", "delay", "delayb"]
+    assert [levels[f"xcmp.{node}"] for node in chain] == [1.08, 0, 1.08, 0, 1.08, 0, 1.08]
+    assert levels["xcmp.fire"] == 0 and levels["xcmp.outp"] == levels["xcmp.outn"] == 1.08
+    assert not set(comparator.RESTING_HIGH) & set(comparator.RESTING_LOW)
+
+
+def test_trip_deck_starts_at_rest(tmp_path):
+    deck = comparator.trip_deck(corner(tmp_path, "* tt\n"), None, 1e-10)
+    assert ".nodeset v(xcmp.rclockb)=1.2" in deck
+    assert "v(xcmp.fire)=0" in deck
+    assert deck.index(".nodeset") < deck.index(".control")

@@ -2,9 +2,10 @@
 # ============================================================================
 # zero_spread.py   summary and record of ZERO's landing over mismatch
 # ============================================================================
-"""Reads every sample that `signoff sim ... zero_spread --samples N` left in
-its folder, prints the spread of e and its parts, and writes the record
-that the model reads (model/zero_spread.json)."""
+"""Reads every sample that `signoff sim ... zero_spread --at temp=T
+--samples N` left in each folder, prints the spread of e and its parts at
+each temperature, and writes the record that the model reads
+(model/zero_spread.json)."""
 
 import argparse
 import json
@@ -20,15 +21,16 @@ from model.zero_spread import LSB_V, Z_LSB  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$")
 SEED = re.compile(r"^\s*\.option\b.*\bseed\s*=\s*(\d+)", re.I | re.M)
-SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
+TEMP = re.compile(r"^\s*\.temp\s+(\S+)", re.I | re.M)
+SAMPLE = re.compile(r"^(\w+?)(?:_temp_([-+]?\d+(?:\.\d*)?))?_sample_(\d+)$")
 PARTS = ("trip", "offset", "threshold")
 NEEDED = ("e_lsb", "trip_mv", "offset_mv", "threshold_mv", "cpu_s")
 
 # e is printed to 1e-4 LSB and the parts to 1e-5 mV
 SUM_TOLERANCE_LSB = 2e-3
 
-COMMAND = ("signoff sim signoff/cdsadc.toml zero_spread --corner tt --samples {count} -j 2 "
-           "--out build/zero_spread")
+COMMAND = ("signoff sim signoff/cdsadc.toml zero_spread --corner {corner} --at temp={temp} "
+           "--samples {count} --out {source}")
 
 
 class SampleError(Exception):
@@ -60,19 +62,38 @@ def read_figures(text, where):
     return figures
 
 
+def header_temp(text, where):
+    found = set(TEMP.findall(text))
+    if not found:
+        raise SampleError(f"{where}: no .temp")
+    if len(found) > 1:
+        raise SampleError(f"{where}: several .temp lines ({', '.join(sorted(found))})")
+    value = found.pop()
+    try:
+        return float(value)
+    except ValueError:
+        raise SampleError(f"{where}: unreadable .temp {value!r}") from None
+
+
 def read_sample(folder):
     match = SAMPLE.match(folder.name)
     if not match:
         raise SampleError(f"{folder}: not a sample folder")
+    if match[2] is None:
+        raise SampleError(f"{folder}: no temperature in the name (run with --at temp=T)")
     log, header = folder / "command.log", folder / "header.spice"
     for path in (log, header):
         if not path.is_file():
             raise SampleError(f"{path}: no such file")
-    seed = SEED.search(header.read_text())
+    text = header.read_text()
+    seed = SEED.search(text)
     if not seed:
         raise SampleError(f"{header}: no seed")
+    named, headed = float(match[2]), header_temp(text, header)
+    if abs(named - headed) > 1e-9:
+        raise SampleError(f"{folder}: named {named:g} C but its header has .temp {headed:g}")
     sample = read_figures(log.read_text(), folder.name)
-    sample.update(name=folder.name, corner=match[1], seed=int(seed[1]))
+    sample.update(name=folder.name, corner=match[1], seed=int(seed[1]), temp=named)
     return sample
 
 
@@ -93,12 +114,40 @@ def read_samples(out):
             errors.append(str(error))
     if errors:
         raise SampleError(f"{len(errors)} of {len(folders)} samples unreadable:\n  " + "\n  ".join(errors))
-    if len(samples) < 2:
-        raise SampleError(f"{runs}: {len(samples)} samples, at least 2 needed")
-    corners = {sample["corner"] for sample in samples}
+    if not samples:
+        raise SampleError(f"{runs}: no samples")
+    return samples
+
+
+def temp_key(temp):
+    return f"{temp:g}"
+
+
+def by_temperature(runs):
+    """{temperature key: (run folder, samples)} from {run folder: samples},
+    coldest first."""
+    corners = {sample["corner"] for samples in runs.values() for sample in samples}
     if len(corners) != 1:
         raise SampleError(f"samples of several corners: {', '.join(sorted(corners))}")
-    return samples
+
+    groups = {}
+    for out, samples in runs.items():
+        for sample in samples:
+            key = temp_key(sample["temp"])
+            source, group = groups.setdefault(key, (out, []))
+            # one run for each temperature, so that its command reproduces it
+            if source != out:
+                raise SampleError(f"{key} C samples in both {source} and {out}")
+            group.append(sample)
+
+    for key, (source, group) in groups.items():
+        if len(group) < 2:
+            raise SampleError(f"{source}: {len(group)} sample at {key} C, at least 2 needed")
+        seeds = [sample["seed"] for sample in group]
+        repeated = sorted({seed for seed in seeds if seeds.count(seed) > 1})
+        if repeated:
+            raise SampleError(f"{source}: seed {', '.join(map(str, repeated))} more than once at {key} C")
+    return dict(sorted(groups.items(), key=lambda item: float(item[0])))
 
 
 # ----------------------------------------------------------------------------
@@ -147,24 +196,39 @@ def summarise(samples, lsb_v=LSB_V):
     }
 
 
-def record(summary, source):
-    """The committed record, with its generator and the run it read."""
+def record(summaries, sources):
+    """The committed record, with its generator and, for each temperature,
+    the run it read."""
+    temperatures = {}
+    for key, summary in summaries.items():
+        temperatures[key] = {"command": COMMAND.format(corner=summary["corner"], temp=key,
+                                                       count=summary["count"], source=sources[key]),
+                             "source": str(sources[key]),
+                             "seed_set": seed_text(summary["seeds"]),
+                             **summary}
     return {"generated_by": "tools/zero_spread.py (make zero-spread); do not edit",
-            "command": COMMAND.format(count=summary["count"]),
-            "source": str(source),
-            "seed_set": seed_text(summary["seeds"]),
             "meaning": "e in LSB of the nominal V_LSB: ZERO runs k Z + e counts; "
-                       "e = (trip - offset + threshold) / V_LSB, parts in mV",
-            **summary}
+                       "e = (trip - offset + threshold) / V_LSB, parts in mV; "
+                       "one summary for each temperature in C",
+            "temperatures": temperatures}
 
 
-def record_text(fields):
-    """JSON with the seeds and each sample on one line."""
-    head = {name: value for name, value in fields.items() if name not in ("seeds", "samples")}
-    text = json.dumps(head, indent=1)[:-2]
-    text += ',\n "seeds": ' + json.dumps(fields["seeds"])
-    text += ',\n "samples": [\n' + ",\n".join("  " + json.dumps(sample) for sample in fields["samples"])
-    return text + "\n ]\n}\n"
+def record_text(fields, depth=0):
+    """JSON with lists of numbers, and each sample, on one line."""
+    def nested(value):
+        items = value.values() if isinstance(value, dict) else value
+        return any(isinstance(item, (dict, list)) for item in items)
+
+    if not isinstance(fields, (dict, list)) or not nested(fields):
+        return json.dumps(fields)
+    inner, outer = " " * (depth + 1), " " * depth
+    if isinstance(fields, dict):
+        items = [f"{inner}{json.dumps(name)}: {record_text(value, depth + 1)}" for name, value in fields.items()]
+        text = "{\n" + ",\n".join(items) + f"\n{outer}}}"
+    else:
+        items = [inner + record_text(value, depth + 1) for value in fields]
+        text = "[\n" + ",\n".join(items) + f"\n{outer}]"
+    return text + "\n" * (depth == 0)
 
 
 def seed_text(seeds):
@@ -173,8 +237,9 @@ def seed_text(seeds):
     return ", ".join(str(seed) for seed in seeds)
 
 
-def lines(summary):
+def lines(summary, key):
     out = [
+        f"# {key} C",
         f"samples = {summary['count']}",
         f"e_mean_lsb = {summary['mean_lsb']:.3f}",
         f"e_sigma_lsb = {summary['sigma_lsb']:.3f}",
@@ -196,17 +261,30 @@ def lines(summary):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="--out folder of the signoff sim run")
+    parser.add_argument("folders", nargs="+", help="--out folders of the signoff sim runs")
     parser.add_argument("--out", help="record to write (JSON)")
     arguments = parser.parse_args(argv)
+
+    errors, runs = [], {}
+    for folder in arguments.folders:
+        try:
+            runs[folder] = read_samples(folder)
+        except SampleError as error:
+            errors.append(str(error))
     try:
-        summary = summarise(read_samples(arguments.folder))
+        if errors:
+            raise SampleError("\n".join(errors))
+        groups = by_temperature(runs)
+        summaries = {key: summarise(samples) for key, (_, samples) in groups.items()}
     except (SampleError, ValueError) as error:
         print(f"zero_spread: {error}", file=sys.stderr)
         return 1
-    print("\n".join(lines(summary)))
+
+    for key, summary in summaries.items():
+        print("\n".join(lines(summary, key)))
     if arguments.out:
-        Path(arguments.out).write_text(record_text(record(summary, arguments.folder)))
+        sources = {key: source for key, (source, _) in groups.items()}
+        Path(arguments.out).write_text(record_text(record(summaries, sources)))
     return 0
 
 

@@ -1,0 +1,5 @@
+* tt temp=27.0 sample 2
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
+.option seed=2 method=gear reltol=1e-3 chgtol=1e-13
+.temp 27.0
+.param vdd=1.2

@@ -88,7 +88,7 @@ flow/cdsadc_seq.sdc, are listed below.
 
 | Signal | Budget | Source |
 |---|---|---|
-| CMP_OUT | settles at most 9.7 ns and changes at the earliest 1.0 ns after the falling edge of slot 4 | comparator bench, 9.68 ns at ss_cold; earliest fire 1.07 ns at ff, 1.32 V, 0 C (make crossings) |
+| CMP_OUT | settles at most 9.7 ns and changes at the earliest 1.0 ns after the falling edge of slot 4 | comparator bench, 7.22 ns at ss_cold and 7.39 ns at ss, 1.08 V, 110 C; earliest fire 1.07 ns at ff, 1.32 V, 0 C (comparator bench at the crossings) |
 | CMP_EN rise | at least 0.02 ns before the falling edge of slot 4 | handoff bench, latest rise that keeps the fire within 10 ps, worst of three corners (comparator bench: 0.124 ns at ss_cold) |
 | CMP_EN fall | at most 0.97 ns after the falling edge of slot 5 | handoff bench, ff_hot |
 | EN[3:0] | at most 2.62 ns and at the earliest 0.33 ns after the falling edge | handoff bench, ss_cold (full pulse width) |
@@ -171,8 +171,8 @@ of the decision that ends COARSE with the three slots after it taken out.
 
 The comparator bench finds the trip point from a latch holding 0 and from one
 holding 1, and steps the input 1 uV to 10 mV beyond the trip point that
-applies. The slowest decision, 1 uV below the trip point after a 1, reaches
-the capture flop 4.43, 9.68 and 3.10 ns after the falling edge of slot 4 at
+applies. The slowest of these decisions reaches the capture flop 3.93,
+7.22 and 2.96 ns after the falling edge of slot 4 at
 tt, ss_cold and ff_hot, which leaves the margins of the table before the
 capture edge 15.625 ns later, after the slow Liberty's largest setup of
 sg13g2_dfrbp_1 (0.838 ns). CMP_EN must rise at least 0.063, 0.124 and
