@@ -1,4 +1,4 @@
-* ratio.sp   one coarse count against 32 rotated fine pulses
+* ratio.sp   coarse counts against 32 rotated fine pulses
 
 * ============================================================================
 * Supply, bias and clock
@@ -24,53 +24,66 @@ Ccmr     vcmr   0      10p
 * ============================================================================
 * Enables, launched 0.3 ns after falling edges
 * ============================================================================
-* Count k starts at 50k ns. Count 5 is the coarse count. Counts 8 to 15 carry
-* four fine pulses each, in slots 0, 2, 4 and 6 from units 0, 1, 2 and 3, so
-* every fine pulse still stands alone between idle slots as in FINE.
+* Count k starts at 50k ns. Counts 3 to 30 are a coarse run as long as the
+* COARSE phase at full scale, count 33 a coarse count alone between quiet
+* counts, and counts 36 to 43 carry four fine pulses each, in slots 0, 2, 4
+* and 6 from units 0, 1, 2 and 3, so every fine pulse still stands alone
+* between idle slots as in FINE.
 Venable0 en0src 0 pwl(
-+  0 0  247.175n 0  247.275n {vdd}  297.175n {vdd}  297.275n 0  397.075n 0
-+  397.175n {vdd}  403.425n {vdd}  403.525n 0  447.075n 0  447.175n {vdd}
-+  453.425n {vdd}  453.525n 0  497.075n 0  497.175n {vdd}  503.425n {vdd}
-+  503.525n 0  547.075n 0  547.175n {vdd}  553.425n {vdd}  553.525n 0
-+  597.075n 0  597.175n {vdd}  603.425n {vdd}  603.525n 0  647.075n 0
-+  647.175n {vdd}  653.425n {vdd}  653.525n 0  697.075n 0  697.175n {vdd}
-+  703.425n {vdd}  703.525n 0  747.075n 0  747.175n {vdd}  753.425n {vdd}
-+  753.525n 0)
++  0n 0  147.175n 0  147.275n {vdd}  1547.175n {vdd}  1547.275n 0
++  1647.175n 0  1647.275n {vdd}  1697.175n {vdd}  1697.275n 0  1797.075n 0
++  1797.175n {vdd}  1803.425n {vdd}  1803.525n 0  1847.075n 0
++  1847.175n {vdd}  1853.425n {vdd}  1853.525n 0  1897.075n 0
++  1897.175n {vdd}  1903.425n {vdd}  1903.525n 0  1947.075n 0
++  1947.175n {vdd}  1953.425n {vdd}  1953.525n 0  1997.075n 0
++  1997.175n {vdd}  2003.425n {vdd}  2003.525n 0  2047.075n 0
++  2047.175n {vdd}  2053.425n {vdd}  2053.525n 0  2097.075n 0
++  2097.175n {vdd}  2103.425n {vdd}  2103.525n 0  2147.075n 0
++  2147.175n {vdd}  2153.425n {vdd}  2153.525n 0)
 Venable1 en1src 0 pwl(
-+  0 0  247.175n 0  247.275n {vdd}  297.175n {vdd}  297.275n 0  409.575n 0
-+  409.675n {vdd}  415.925n {vdd}  416.025n 0  459.575n 0  459.675n {vdd}
-+  465.925n {vdd}  466.025n 0  509.575n 0  509.675n {vdd}  515.925n {vdd}
-+  516.025n 0  559.575n 0  559.675n {vdd}  565.925n {vdd}  566.025n 0
-+  609.575n 0  609.675n {vdd}  615.925n {vdd}  616.025n 0  659.575n 0
-+  659.675n {vdd}  665.925n {vdd}  666.025n 0  709.575n 0  709.675n {vdd}
-+  715.925n {vdd}  716.025n 0  759.575n 0  759.675n {vdd}  765.925n {vdd}
-+  766.025n 0)
++  0n 0  147.175n 0  147.275n {vdd}  1547.175n {vdd}  1547.275n 0
++  1647.175n 0  1647.275n {vdd}  1697.175n {vdd}  1697.275n 0  1809.575n 0
++  1809.675n {vdd}  1815.925n {vdd}  1816.025n 0  1859.575n 0
++  1859.675n {vdd}  1865.925n {vdd}  1866.025n 0  1909.575n 0
++  1909.675n {vdd}  1915.925n {vdd}  1916.025n 0  1959.575n 0
++  1959.675n {vdd}  1965.925n {vdd}  1966.025n 0  2009.575n 0
++  2009.675n {vdd}  2015.925n {vdd}  2016.025n 0  2059.575n 0
++  2059.675n {vdd}  2065.925n {vdd}  2066.025n 0  2109.575n 0
++  2109.675n {vdd}  2115.925n {vdd}  2116.025n 0  2159.575n 0
++  2159.675n {vdd}  2165.925n {vdd}  2166.025n 0)
 Venable2 en2src 0 pwl(
-+  0 0  247.175n 0  247.275n {vdd}  297.175n {vdd}  297.275n 0  422.075n 0
-+  422.175n {vdd}  428.425n {vdd}  428.525n 0  472.075n 0  472.175n {vdd}
-+  478.425n {vdd}  478.525n 0  522.075n 0  522.175n {vdd}  528.425n {vdd}
-+  528.525n 0  572.075n 0  572.175n {vdd}  578.425n {vdd}  578.525n 0
-+  622.075n 0  622.175n {vdd}  628.425n {vdd}  628.525n 0  672.075n 0
-+  672.175n {vdd}  678.425n {vdd}  678.525n 0  722.075n 0  722.175n {vdd}
-+  728.425n {vdd}  728.525n 0  772.075n 0  772.175n {vdd}  778.425n {vdd}
-+  778.525n 0)
++  0n 0  147.175n 0  147.275n {vdd}  1547.175n {vdd}  1547.275n 0
++  1647.175n 0  1647.275n {vdd}  1697.175n {vdd}  1697.275n 0  1822.075n 0
++  1822.175n {vdd}  1828.425n {vdd}  1828.525n 0  1872.075n 0
++  1872.175n {vdd}  1878.425n {vdd}  1878.525n 0  1922.075n 0
++  1922.175n {vdd}  1928.425n {vdd}  1928.525n 0  1972.075n 0
++  1972.175n {vdd}  1978.425n {vdd}  1978.525n 0  2022.075n 0
++  2022.175n {vdd}  2028.425n {vdd}  2028.525n 0  2072.075n 0
++  2072.175n {vdd}  2078.425n {vdd}  2078.525n 0  2122.075n 0
++  2122.175n {vdd}  2128.425n {vdd}  2128.525n 0  2172.075n 0
++  2172.175n {vdd}  2178.425n {vdd}  2178.525n 0)
 Venable3 en3src 0 pwl(
-+  0 0  247.175n 0  247.275n {vdd}  297.175n {vdd}  297.275n 0  434.575n 0
-+  434.675n {vdd}  440.925n {vdd}  441.025n 0  484.575n 0  484.675n {vdd}
-+  490.925n {vdd}  491.025n 0  534.575n 0  534.675n {vdd}  540.925n {vdd}
-+  541.025n 0  584.575n 0  584.675n {vdd}  590.925n {vdd}  591.025n 0
-+  634.575n 0  634.675n {vdd}  640.925n {vdd}  641.025n 0  684.575n 0
-+  684.675n {vdd}  690.925n {vdd}  691.025n 0  734.575n 0  734.675n {vdd}
-+  740.925n {vdd}  741.025n 0  784.575n 0  784.675n {vdd}  790.925n {vdd}
-+  791.025n 0)
++  0n 0  147.175n 0  147.275n {vdd}  1547.175n {vdd}  1547.275n 0
++  1647.175n 0  1647.275n {vdd}  1697.175n {vdd}  1697.275n 0  1834.575n 0
++  1834.675n {vdd}  1840.925n {vdd}  1841.025n 0  1884.575n 0
++  1884.675n {vdd}  1890.925n {vdd}  1891.025n 0  1934.575n 0
++  1934.675n {vdd}  1940.925n {vdd}  1941.025n 0  1984.575n 0
++  1984.675n {vdd}  1990.925n {vdd}  1991.025n 0  2034.575n 0
++  2034.675n {vdd}  2040.925n {vdd}  2041.025n 0  2084.575n 0
++  2084.675n {vdd}  2090.925n {vdd}  2091.025n 0  2134.575n 0
++  2134.675n {vdd}  2140.925n {vdd}  2141.025n 0  2184.575n 0
++  2184.675n {vdd}  2190.925n {vdd}  2191.025n 0)
 Renable0 en0src en0 1k
 Renable1 en1src en1 1k
 Renable2 en2src en2 1k
 Renable3 en3src en3 1k
 
-* reset released after the falling edge of count 2 slot 7
-Vreset   rstsrc 0      pwl(0 {vdd} 147.175n {vdd} 147.275n 0)
+* The integrator starts 0.43 V below V_CMR with the reset open, as after
+* INTEGRATE at full scale, so the run ends near V_CMR. An input phase would
+* take another 1.4 us at 5 uA.
+Vreset   rstsrc 0      0
 Rreset   rstsrc rst    1k
+.ic v(out)={0.65*vdd-0.43} v(sum)={0.65*vdd}
 
 * ============================================================================
 * Integrator with the unit array
@@ -86,24 +99,25 @@ Xcomp    out vcmr vcmr vss clk vss cmpout vbn vdd vss cdsadc_comparator
 .save v(out) v(sum)
 
 * ============================================================================
-* Samples, 1.5 ns after the falling edge of slot 6 of a count
+* Samples, 1.5 ns after the falling edge of slot 6 of every count
 * ============================================================================
+* The capacitor voltage is sampled, not the output. The summing node rises
+* about 2 mV in a coarse run and takes counts to return, which the output
+* alone would read as charge. echo prints six digits, so each record holds
+* the step from the sample before in uV.
 .control
-tran 0.2n 900n
-let ts = 42.125e-9
-let k = 0
-let vsample = vector(18)
-while k < 18
-  let t = k*50e-9 + ts
-  meas tran vk find v(out) at=$&t
-  let vsample[k] = vk
+tran 0.2n 2300n
+let charge = v(out) - v(sum)
+echo plan run 3 28 lone 33 fine 36 8
+meas tran vbefore find charge at=42.125e-9
+let k = 1
+while k < 46
+  let t = k*50e-9 + 42.125e-9
+  meas tran vk find charge at=$&t
+  let step_uv = 1e6*(vk - vbefore)
+  echo step $&k $&step_uv
+  let vbefore = vk
   let k = k + 1
 end
-let dv_coarse = vsample[7] - vsample[4]
-let dv_fine32 = vsample[17] - vsample[7]
-let error_lsb = (dv_coarse - dv_fine32)/(dv_fine32/32)
-let dv_coarse_mv = 1000*dv_coarse
-let dv_fine32_mv = 1000*dv_fine32
-print error_lsb dv_coarse_mv dv_fine32_mv
 .endc
 .end

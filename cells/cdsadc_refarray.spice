@@ -21,8 +21,9 @@ XRGATE          IBIAS        VBN          VSS          rppd w=0.5u l=2u b=0
 XMBIAS          pbias        VBN          VSS          VSS  sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPDIODE        pbias        pbias        VDD          VDD  sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPCAS          VCAS         pbias        VDD          VDD  sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* four copies (10 uA), so that the driver charge of a coarse count moves vhigh by mV only
-XMPHIGH         vhigh        pbias        VDD          VDD  sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
+* eight unit copies (20 uA): the steering drivers of a coarse run draw their
+* gate charge from vhigh, which then falls about 26 mV
+XMPHIGH         vhigh        pbias        VDD          VDD  sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4
 
 * cascode gate
 * cascode replica over 2.5 uA into rhigh: unit drains 0.23 V up at tt, above
@@ -32,10 +33,10 @@ XRCAS           casbot       VSS          VSS          rhigh w=0.5u l=26u b=0
 
 * steering gate high level
 * switch replica at the switches' 2.5 uA/um, so the switch node sits at swbot
-XMSWREP         vhigh        vhigh        swbot        VSS  sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 1u/2u diode at 2.5 uA/um: swbot 0.34 to 0.45 V (vgs, L=2 row, ff_hot to ss_cold),
+XMSWREP         vhigh        vhigh        swbot        VSS  sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u m=2
+* 2u/2u diodes at 2.5 uA/um: swbot 0.34 to 0.45 V (vgs, L=2 row, ff_hot to ss_cold),
 * so the cascode keeps 0.15 V and the SUM switch 0.25 V at SUM = 0.70 V
-XMSWBOT         swbot        swbot        VSS          VSS  sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=4
+XMSWBOT         swbot        swbot        VSS          VSS  sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
 XCHIGH          vhigh        VSS          cap_cmim w=20u l=20u
 
 * ----------------------------------------------------------------------------

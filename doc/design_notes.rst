@@ -872,13 +872,11 @@ without it the unit step at ss_cold moved 1.6 % and the ratio 0.34 LSB.
 1.17 Coarse to fine ratio at ff_hot
 -----------------------------------
 
-The model bench reads the ratio at ff_hot at -0.94 LSB a coarse count, and
-the model's INL at 2.55 LSB. The pulse characterisation was rerun on the
-extracted array and amplifier with tighter options and with the array's
-nodes saved (scratch runs of this landing). The ratio converges near
--1.0 LSB: -0.980 at reltol 1e-4 and -1.017 at reltol 3e-5 with chgtol
-1e-15. The converter benches' options read -0.50, because they resolve the
-lone fine pulse about 1 % short. The failure is listed below.
+A coarse count inside a coarse run carried less charge than 32 fine pulses
+at ff_hot, and the model's INL read 2.55 LSB there, while ratio_error passed
+at tt. The figures below come from ``signoff sim`` of the ratio bench at two
+mismatch samples a corner on the extracted array, and from one scratch run
+of its deck on the schematic at ss_cold with the array's nodes saved.
 
 .. list-table::
    :header-rows: 1
@@ -887,24 +885,38 @@ lone fine pulse about 1 % short. The failure is listed below.
    * - Failure
      - Cause
      - Fix
-   * - A coarse slot carries 2 to 3 % less charge than a fine pulse at
-       ff_hot (7.43 against 7.68 fC a unit, reltol 1e-4), 0.5 % at tt.
-     - In a coarse run the steering drivers draw most of the 10 uA that
-       feeds the rail vhigh, so vhigh falls by 85 mV at every corner (0.668
-       to 0.582 V at ff_hot). The pull-up of the rising steering gate runs
-       from vhigh and has least overdrive at ff_hot, so the SUM switch turns
-       on about 0.2 ns late. The clock buffer (PULSE0 4 ps wider in a coarse
-       count) and the unit current (2.487 against 2.473 uA mid-pulse) are
-       not the cause. The comment on XMPHIGH, that a coarse count moves
-       vhigh by millivolts only, does not hold.
-     - Three attempts on patched copies of the extracted array at reltol
-       1e-4. Doubling the feed and the replica (XMPHIGH m=8, XMSWREP
-       w=8u, XMSWBOT m=8) halves the droop and gives -0.12, +0.14 and
-       +0.19 LSB at ff_hot, tt and ss_cold for 10 uA more. Wider driver
-       pull-ups give -0.86 LSB, and four times the decoupling -0.95 LSB
-       with the error only delayed over about three counts. The doubled
-       feed is not drawn yet, so the array and its layout are unchanged in
-       this landing.
+   * - At ff_hot a coarse count inside a 28-count run read -0.86 to
+       -1.15 LSB and a lone one -0.65 to -0.84 LSB.
+     - In a coarse run the steering drivers drew most of the 10 uA that
+       fed the rail vhigh, so vhigh fell by 85 mV (0.668 to 0.582 V at
+       ff_hot). The pull-up of the rising steering gate runs from vhigh
+       and has least overdrive at ff_hot, so the SUM switch turned on
+       about 0.2 ns late.
+     - Feed and replica doubled to 20 uA (XMPHIGH 4u/2u m=4, XMSWREP m=2,
+       XMSWBOT 2u/2u m=4) and drawn. vhigh now falls 26 mV in a run
+       (schematic, ss_cold). Counts inside the run read -0.18 to -0.27,
+       0.12 to 0.14 and 0.21 to 0.24 LSB at ff_hot, tt and ss_cold, lone
+       counts -0.21 to -0.27, 0.075 to 0.078 and 0.15 to 0.18 LSB.
+   * - ratio_error passed while counts inside a run missed.
+     - The deck took one lone coarse count, where the droop has hardly
+       built up, and its mismatch run held only tt.
+     - The deck also runs 28 coarse counts, as COARSE at full scale, and
+       every count inside the run is judged beside the lone one.
+       ratio_error_corners holds the mismatch run at ss_cold and ff_hot.
+   * - Read from the output, counts inside a run scattered by 0.15 LSB,
+       and one count read 0.2 LSB high at every corner.
+     - The summing node sits 1.6 mV above V_CMR at rest and 3.7 mV in a
+       coarse run, with slot ripple, and takes several counts to return.
+     - The deck samples the capacitor voltage, out minus sum. Counts
+       inside a run then agree within 2 uV.
+   * - Attempts on the rail: wider driver pull-ups and four times the
+       decoupling, on patched copies of the extracted array.
+     - Neither changes the feed, so the droop stays. Wider pull-ups gave
+       -0.86 LSB, and more decoupling -0.95 LSB with the error delayed
+       over about three counts (pulse characterisation of the model).
+     - Rejected. A feed of 15 uA read -0.18 to -0.27 LSB inside a run at
+       ff_hot from the output, against -0.69 to -0.96 before and -0.05
+       to 0.02 with 20 uA, so 20 uA was kept.
 
 1.18 ZERO at 110 C over mismatch
 --------------------------------

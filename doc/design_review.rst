@@ -349,13 +349,9 @@ clean-clone run recorded in the README; figures marked crossings come from
        110 C, no mismatch.
      - Find whether the bench or the circuit causes it, and mend it.
      - ratio at the six crossings.
-     - Open, cause found. The crossings read -0.514 LSB at ff, 1.08 V,
-       110 C and -0.639 LSB at tt, 1.08 V, 110 C with slow resistors and
-       fast capacitors (crossed:ratio), and the model bench -0.94 LSB at
-       ff_hot, which sets its INL at 2.55 LSB. The rail vhigh of the
-       steering drivers droops 85 mV in a coarse run; doubling its feed
-       and replica gives -0.12 LSB at ff_hot on the schematic and is not
-       drawn yet (design notes 1.17).
+     - Mended (R32). The rail vhigh of the steering drivers drooped
+       85 mV in a coarse run. Its feed and replica are doubled and drawn
+       (design notes 1.17).
    * - R22
      - medium
      - cdsadc_unitgate sets every pulse edge but stays schematic with
@@ -492,4 +488,11 @@ README section 2 are ahead of them.
      - Preamplifier stages saturated, 4u/0.26u latch pair (design notes
        1.18).
      - zero_spread_hot rows, make zero-spread at 0, 27 and 110 C.
+     - Mended.
+   * - R32
+     - high
+     - At ff_hot a count inside a full-scale coarse run read down to
+       -1.15 LSB, unseen by the lone-count deck.
+     - vhigh feed and replica doubled, drawn (design notes 1.17).
+     - Ratio rows on every count of a 28-count run.
      - Mended.

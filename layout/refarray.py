@@ -68,7 +68,9 @@ NMOS_CASCODE = ("nmos", {"w": "1u", "l": "1u", "ng": "1"})
 NMOS_SWITCH = ("nmos", {"w": "1u", "l": "0.3u", "ng": "1"})
 NMOS_PULLDOWN = ("nmos", {"w": "0.15u", "l": "1u", "ng": "1"})
 NMOS_REPLICA = ("nmos", {"w": "4u", "l": "0.3u", "ng": "1"})
+NMOS_BOTTOM = ("nmos", {"w": "2u", "l": "2u", "ng": "1"})
 PMOS_MIRROR = ("pmos", {"w": "2u", "l": "2u", "ng": "1"})
+PMOS_FEED = ("pmos", {"w": "4u", "l": "2u", "ng": "1"})
 PMOS_PULLUP = ("pmos", {"w": "0.5u", "l": "0.13u", "ng": "1"})
 PTAP = ("ptap1", {"w": "1u", "l": "1u"})
 NTAP = ("ntap1", {"w": "1u", "l": "1u"})
@@ -105,13 +107,14 @@ def rows():
 
     row1 = [Item("TAP1L", PTAP, LEFT_TAP, {"tap": ("VSS", "down")})]
     for copy in range(4):
-        row1.append(mos(f"XMSWBOT.{copy}", NMOS_SINK, 0.5 + 3.1 * copy,
+        row1.append(mos(f"XMSWBOT.{copy}", NMOS_BOTTOM, 0.5 + 3.1 * copy,
                         ("VSS", "down"), ("swbot", "down"), ("swbot", "down")))
     row1 += [
         Item("XRGATE", RPPD, 13.2, {"first": ("IBIAS", "down"), "second": ("VBN", "up")}),
         mos("XMBIAS", NMOS_SINK, 14.6, ("VSS", "down"), ("pbias", "up"), ("VBN", "up")),
         mos("XMCASREP", NMOS_CASCODE, 17.8, ("casbot", "down"), ("VCAS", "up"), ("VCAS", "up")),
-        mos("XMSWREP", NMOS_REPLICA, 20.0, ("swbot", "down"), ("vhigh", "up"), ("vhigh", "up"), jog=-0.35),
+        mos("XMSWREP.0", NMOS_REPLICA, 20.0, ("swbot", "down"), ("vhigh", "up"), ("vhigh", "up"), jog=-0.35),
+        mos("XMSWREP.1", NMOS_REPLICA, 22.6, ("swbot", "down"), ("vhigh", "up"), ("vhigh", "up"), jog=-0.35),
         Item("TAP1R", PTAP, RIGHT_TAP, {"tap": ("VSS", "down")}),
     ]
 
@@ -165,7 +168,7 @@ def rows():
         row6.append(mos(f"XMDDP{unit}", PMOS_PULLUP, column(index, 2.30),
                         (f"gdump{unit}", "down"), ("vhigh", "up"), (f"PULSE{unit}", "down"), jog=0.465))
     for copy, x in enumerate((0.5, 3.6, 30.2, 33.3)):
-        row6.append(mos(f"XMPHIGH.{copy}", PMOS_MIRROR, x, ("VDD", "up"), ("vhigh", "up"), ("pbias", "up")))
+        row6.append(mos(f"XMPHIGH.{copy}", PMOS_FEED, x, ("VDD", "up"), ("vhigh", "up"), ("pbias", "up")))
     row6 += [
         mos("XMPDIODE", PMOS_MIRROR, 6.7, ("VDD", "up"), ("pbias", "up"), ("pbias", "up")),
         mos("XMPCAS", PMOS_MIRROR, 17.0, ("VDD", "up"), ("VCAS", "up"), ("pbias", "up")),

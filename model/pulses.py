@@ -389,10 +389,10 @@ def _readings(record, vdd, counts):
     if lsb <= 0:
         raise ValueError(f"the unit pulses moved the output by {lsb * 1e3:.4f} mV")
 
-    # A coarse count inside a run moved 0.03 LSB (tt) to 0.2 LSB (ff_hot) less
-    # charge than one alone, which over 27 counts is up to 5 LSB. The step
-    # that every COARSE count adds is therefore read between the last two
-    # counts of the run, and the single count is kept apart.
+    # A coarse count inside a run moves 0.02 to 0.06 LSB more charge than one
+    # alone, which over 27 counts adds up to 1.6 LSB. The step that every
+    # COARSE count adds is therefore read between the last two counts of the
+    # run, and the single count is kept apart.
     run = [index for index, count in enumerate(counts) if count.phase == "coarse"]
     if len(run) < 2:
         raise ValueError(f"the COARSE run has {len(run)} counts, the step within a run needs 2")

@@ -92,6 +92,20 @@ def test_sampled_row_is_held_to_its_limits_without_mismatch(value, met):
     assert bad is not met
 
 
+@pytest.mark.parametrize("value, met", [("-0.6..0.1", False), ("-0.1..0.6", False), ("-0.2..0.3", True),
+                                        ("0.3..-0.2", True)])
+def test_a_range_from_one_run_is_held_at_both_ends(value, met):
+    rows = crossings.nominal_verdicts("ratio", {"error_lsb": [value]}, SAMPLED)
+    assert len(rows) == 2
+    assert all(row[2] for row in rows) is met
+
+
+@pytest.mark.parametrize("value", ["0.1..x", "0.1..0.2..0.3", "..0.2"])
+def test_a_garbled_range_fails(value):
+    rows = crossings.nominal_verdicts("ratio", {"error_lsb": [value]}, SAMPLED)
+    assert rows and not any(row[2] for row in rows)
+
+
 def test_sampled_row_without_its_figure_fails():
     rows = crossings.nominal_verdicts("ratio", {"vk": ["0.7"]}, SAMPLED)
     assert rows and not rows[0][2]

@@ -39,7 +39,7 @@ CROSSINGS = {
 SHOWN = {
     "fullscale":  ("code", "flagged_code", "ovr", "zerr", "conversion_us", "zero_counts", "coarse_counts",
                    "fine_counts", "overshoot_lsb"),
-    "ratio":      ("error_lsb",),
+    "ratio":      ("error_lsb", "error_lone_lsb", "error_run_mean_lsb"),
     "comparator": ("decision_margin_ns", "decision_ns_max", "trip_distance_lsb", "fire_ns", "fire_ns_min",
                    "settle_lsb", "kick_mv", "offset_mv", "wrong_decisions"),
 }
@@ -107,14 +107,19 @@ def nominal_verdicts(bench, found, rows):
             verdicts.append((name, f"no figure {figure} without mismatch", False))
             continue
         for text in values:
+            # a figure printed several times in one run shows as its range, lowest..highest
             try:
-                value = float(text)
+                ends = [float(end) for end in text.split("..")]
             except ValueError:
                 verdicts.append((name, f"{figure} = {text} is no number", False))
                 continue
-            met = (low is None or value >= low) and (high is None or value <= high)
-            verdicts.append((name, f"{'met' if met else 'missed'} without mismatch: {value:g} "
-                                   f"(from {low} to {high})", met))
+            if len(ends) > 2:
+                verdicts.append((name, f"{figure} = {text} is no number", False))
+                continue
+            for value in ends:
+                met = (low is None or value >= low) and (high is None or value <= high)
+                verdicts.append((name, f"{'met' if met else 'missed'} without mismatch: {value:g} "
+                                       f"(from {low} to {high})", met))
     return verdicts
 
 

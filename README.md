@@ -368,34 +368,45 @@ model reads ZERO at 25 counts where the transistors run 27 (design notes
 1.15), which moves no code.
 
 `make zero-spread` ran 100 mismatch samples at tt (signoff's seeds 1 to 100)
-of the blocks that set where ZERO lands, with no sequencer, and wrote
-`model/zero_spread.json`. e has a mean of -1.1 LSB and a sigma of 6.24 LSB
-(-14.4 to +15.2 LSB). The comparator's trip point gives 2.81 mV of sigma,
-the amplifier offset and release residue 0.80 mV, and the spacing of V_TF
-above V_CMR 0.43 mV. The run took 52 minutes on two cores.
+at each of 0, 27 and 110 C, of the blocks that set where ZERO lands, with no
+sequencer, and wrote `model/zero_spread.json` (at commit 34f28bc, about 37
+CPU seconds a sample). Its figures are listed below.
+
+| Figure | 0 C | 27 C | 110 C |
+|---|---|---|---|
+| e, mean (LSB) | -1.67 | -1.51 | -0.24 |
+| e, sigma (LSB) | 2.53 | 2.56 | 2.79 |
+| e, lowest and highest sample (LSB) | -9.78, 4.58 | -9.64, 4.67 | -8.41, 5.93 |
+| comparator trip point, sigma (mV) | 0.79 | 0.83 | 0.99 |
+| amplifier offset and release residue, sigma (mV) | 0.80 | 0.80 | 0.81 |
+| V_TF above V_CMR, sigma (mV) | 0.46 | 0.43 | 0.34 |
+
+Four sigma of e lies between -11.8 and +10.9 LSB at every temperature,
+inside the ZERO lines of -16.8 and +19.76 LSB (4 to 52 counts at Z = 26 LSB
+for k from 0.80 to 1.24). The rows zero_spread_hot and zero_spread_hot_sigma
+hold ten of these samples at 110 C to those lines and to a sigma of 4.2 LSB
+in every CI run.
 
 The model bench also prints the range margins over the rppd and cap_cmim
 corners and 0, 27 and 110 C, scaled from the corner's own characterisation,
-with e at plus and minus four sigma. The supply enters only through the
-three corners' own characterisation. The margins are listed below (model
-bench, CI at c3dc0d4).
+with e at plus and minus four sigma of that temperature's record. The supply
+enters only through the three corners' own characterisation. The margins
+are listed below (model bench, `signoff sim` at commit 34f28bc).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| grid_zero_low, fewest ZERO counts | at least 4 | **1** | **1** | **1** |
-| grid_zero_high, most ZERO counts | at most 52 | **56** | 52 | **56** |
-| grid_fine_high, most FINE counts after a coarse phase | at most 92 | 73 | 63 | 92 |
+| grid_zero_low, fewest ZERO counts | at least 4 | 10 | 7 | 14 |
+| grid_zero_high, most ZERO counts | at most 52 | 42 | 38 | 48 |
+| grid_fine_high, most FINE counts after a coarse phase | at most 92 | 71 | 59 | 91 |
 | grid_fine_alone_high, most FINE counts with COARSE skipped | at most 123 | 122 | 119 | **127** |
-| grid_landing, fewest FINE counts after a coarse phase | at least 4 | **1** | **0** | 17 |
+| grid_landing, fewest FINE counts after a coarse phase | at least 4 | **0** | **0** | 16 |
 | grid_flagged, in-range conversions flagged with e at its mean | 0 | 0 | 0 | **30** |
 
-Four sigma of e leaves the ZERO lines at every corner, and the comparator's
-trip point dominates it (design review R20). The landing misses at k near
-0.81 because the latch reads o 8 to 20 LSB further out than S = 94 was
-chosen for (R30). At ff_hot with wcs resistors and capacitors at 0 C, S
-reaches about 125 LSB, because the ff devices add about 11 % to S in LSB on
-top of the passives' 1.23, so FINE with COARSE skipped overflows its 127
-counts. Each miss stands in signoff/pending.
+The landing misses at k near 0.81 because the latch reads o about 15 to 21 LSB
+further out than S = 94 was chosen for (R30). At ff_hot with wcs resistors
+and capacitors at 0 C, S reaches about 125 LSB, because the ff devices add
+about 11 % to S in LSB on top of the passives' 1.23, so FINE with COARSE
+skipped overflows its 127 counts. Each miss stands in signoff/pending.
 
 The planted fault vref_coarse_resistor_short draws the coarse threshold
 resistor 39.4 um long instead of 98.4 um. S falls to 53 LSB, COARSE lands
@@ -475,9 +486,10 @@ CI: `make sweep` converts the residue set at tt (`python3 tools/sweep.py -j N`
 sets the runs at a time), `make crossings` runs the fullscale, ratio and
 comparator benches at the six crossings of section 5 (at most four runs at a
 time, one folder each under build/crossings), `make zero-spread` runs 100
-mismatch samples of the blocks that set where ZERO lands and writes
-model/zero_spread.json, which the model bench reads, and `make flow` routes
-the sequencer alone.
+mismatch samples at each of 0, 27 and 110 C of the blocks that set where ZERO
+lands and writes model/zero_spread.json, which the model bench reads
+(`ZERO_SPREAD_JOBS` sets the runs at a time), and `make flow` routes the
+sequencer alone.
 
 ## 7. Layout of the repository
 
