@@ -791,8 +791,8 @@ the deck's folder, and the bench fails when d_cosim cannot open the image.
 Noise is an estimate, because ngspice has no periodic noise analysis and
 the latch is dynamic. The integrator's noise at OUT is integrated from
 50 kHz through the comparator's input low-pass (125 uV rms at tt) and the
-comparator's from its latch inputs (123 uV rms at tt, 343 uV at ss_cold
-where the preamplifier's gain falls to 3.8). A one-resistor ``.noise`` run
+comparator's from its latch inputs (88 uV rms at tt, 70 uV at ss_cold and
+150 uV at ff_hot, model bench at cc8ac3d). A one-resistor ``.noise`` run
 gives rppd's 4kTR to 1.000 at all three corners.
 
 1.16 Simulator options against a tight run

@@ -105,56 +105,60 @@ range plan and the measured overshoot behind S are in doc/design_notes.rst
 ## 3. Results
 
 The figures below come from the clean-clone run of `.ci/run` at commit
-c3dc0d4 on this machine (8 cores, nothing beside it). cdsadc_refarray and cdsadc_amp are simulated from their extracted
-layouts (capacitance only); every other block is its schematic with junction
-areas and estimated wire loads, the comparator bench launches CMP_EN and
-loads CMP_OUT with the kit's own flop at transistor level, and the sequencer
-runs in d_cosim. The logic and flow rows come from the RTL in Icarus and the
-routed sequencer. The limits are the specification's. The run ended SIGNOFF
-PASS for the drawn core and SIGNOFF FAIL for the converter. Two items failed
-outside the pending list. model_agreement gave no value, because ngspice
-folds a deck to lower case and the agreement decks named the sequencer image
-by its absolute path, which held capitals in that clone, so the sequencer
-never ran. Commit 8efe5ee names it relative to the deck's folder, and the
-agreement bench alone was run again in a fresh clone under a mixed-case path
-(section 4). The fault vref_coarse_resistor_short could not be judged,
-because spec:inl already fails at ff_hot without it, and it now stands in
-signoff/pending. The full `.ci/run` was not repeated at 8efe5ee. The other
-failed rows (inl at ff_hot and the model's range margins) stand in
-signoff/pending, and the other two planted faults were caught.
+cc8ac3d on this machine (8 cores). Other simulations ran beside it for about
+50 of its minutes, so its times are long. cdsadc_refarray and cdsadc_amp are
+simulated from their extracted layouts (capacitance only); every other block
+is its schematic with junction areas and estimated wire loads, the
+comparator bench launches CMP_EN and loads CMP_OUT with the kit's own flop
+at transistor level, and the sequencer runs in d_cosim. The logic and flow
+rows come from the RTL in Icarus and the routed sequencer. The limits are
+the specification's. The run ended SIGNOFF PASS for the drawn core and
+SIGNOFF OPEN for the converter. The failed rows (the model's range margins)
+stand in signoff/pending, and the three planted faults were caught.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| midscale_linearity (LSB) | within 2 | -0.5 | 0.5 | 0.0 | met |
-| conversion_time (us) | at most 12 | 7.11 | 7.16 | 6.61 | met |
-| fullscale_code | 768 to 1022 | 916 | 916 | 937 | met |
-| fullscale_code_typical | 806 to 986 at tt | 916 | | | met |
-| ratio_error (LSB), 10 samples at tt, extracted array | within 0.5 | -0.055 to 0.086 | | | met |
-| input_offset (LSB), 10 samples at tt, 110 C | within 2 | 0.257 to 0.652 | | | met |
-| power (uW) | at most 400 at tt | 369.35 (124.35 analog, 245.00 logic) | | | met |
+| midscale_linearity (LSB) | within 2 | 0.0 | 0.0 | 0.5 | met |
+| conversion_time (us) | at most 12 | 6.71 | 6.76 | 5.61 | met |
+| fullscale_code | 768 to 1022 | 908 | 908 | 917 | met |
+| fullscale_code_typical | 806 to 986 at tt | 908 | | | met |
+| ratio_error (LSB), 10 samples at tt, extracted array | within 0.5 | 0.039 to 0.175 | | | met |
+| ratio_error_corners (LSB), 10 samples at ss_cold and ff_hot, extracted array | within 0.5 | | 0.121 to 0.261 | -0.338 to -0.148 | met |
+| input_offset (LSB), 10 samples at tt, 110 C | within 2 | 0.214 to 0.442 | | | met |
+| power (uW) | at most 400 at tt | 382.59 (137.59 analog, 245.00 logic) | | | met |
 | phase_margin (deg), worst of 0 and 110 C | at least 55 | 65.0 | 65.9 | 62.2 | met |
 | dumpbuf_phase_margin (deg), worst of 0 and 110 C | at least 55 | 76.4 | 84.3 | 70.5 | met |
-| logic_failures, logic_checked, logic_reset | 0, at least 200, 0 | 0, 235, 0 | | | met |
+| logic_failures, logic_checked, logic_reset | 0, at least 200, 0 | 0, 241, 0 | | | met |
 | flow_violations, flow_setup_slack (ns), flow_hold_slack (ns) | 0, at least 0, at least 0 | 0, 0.791, 0.074 | | | met |
-| inl (LSB), model | at most 1 | 0.391 | 0.144 | **2.553** | open at ff_hot |
-| inl_stretch (LSB), model | at most 0.5, printed | 0.391 | 0.144 | 2.553 | stretch |
-| model_agreement (LSB) | at most 1 at tt | no value (see above); 1 in the rerun at 8efe5ee (section 4) | | | |
+| inl (LSB), model | at most 1 | 0.433 | 0.751 | 0.400 | met |
+| inl_stretch (LSB), model | at most 0.5, printed | 0.433 | 0.751 | 0.400 | stretch, missed at ss_cold |
+| model_agreement (LSB) | at most 1 at tt | 1 | | | met |
+
+The ratio rows take every coarse count of the ratio bench: one lone count
+between quiet counts, and the 27 counts inside a run of 28 coarse counts, as
+long as COARSE at full scale. Each is held against 32 rotated fine pulses
+of the same run, read as the integrating capacitor's voltage. The lone count
+reads 0.039 to 0.108, 0.121 to 0.196 and -0.335 to -0.185 LSB at tt,
+ss_cold and ff_hot, and the counts inside the run 0.089 to 0.175, 0.179 to
+0.261 and -0.338 to -0.148 LSB.
 
 The project's own rows are met in every run. They are listed below.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ZERO counts, fullscale and linearity | 4 to 52 | 27 | 27 to 28 | 27 |
-| ZERO counts, offset samples at 110 C | 4 to 52 | 11 to 39 | | |
-| FINE counts, most | at most 92 | 54 | 61 | 55 |
-| FINE counts after a coarse phase, fewest | at least 4 | 29 | 42 | 20 |
-| comparator_kick (mV) | at most 2 | 0.32 | 0.17 | 0.34 |
-| comparator_settle (LSB) | at most 0.2 | 0.120 | 0.134 | 0.036 |
+| ZERO counts, fullscale and linearity | 4 to 52 | 27 | 28 to 29 | 27 |
+| ZERO counts, offset samples at 110 C | 4 to 52 | 25 to 34 | | |
+| FINE counts, most | at most 92 | 44 | 53 | 43 |
+| FINE counts after a coarse phase, fewest | at least 4 | 22 | 37 | 21 |
+| comparator_kick (mV) | at most 2 | 0.25 | 0.18 | 0.35 |
+| comparator_settle (LSB) | at most 0.2 | 0.040 | 0.125 | 0.030 |
 | comparator_fire (ns after the falling edge) | at most 3.1 | 1.65 | 2.67 | 1.34 |
-| comparator_offset (mV) | within 1 | -0.040 | -0.091 | -0.013 |
+| comparator_offset (mV) | within 1 | -0.020 | -0.022 | -0.012 |
 | comparator_decisions (wrong steps) | 0 | 0 | 0 | 0 |
-| comparator_margin (ns) | at least 1 | 10.36 | 5.11 | 11.69 |
-| comparator_trip_distance (LSB) | at most 0.2 | 0.028 | 0.074 | 0.006 |
+| comparator_margin (ns) | at least 1 | 10.86 | 7.56 | 11.83 |
+| comparator_trip_distance (LSB) | at most 0.2 | 0.012 | 0.071 | 0.004 |
+| zero_spread_hot, e of 10 samples at 110 C (LSB) | -16.8 to 19.76 | -4.98 to 2.49 | | |
+| zero_spread_hot_sigma (LSB) | at most 4.2 | 2.61 | | |
 
 The conversions of the run are listed below (schematic blocks with the
 extracted array and amplifier). o is the coarse overshoot, the reading error
@@ -162,12 +166,12 @@ of the decision that ends COARSE with the three slots after it taken out.
 
 | Run | Input (uA) | Code | Charge (LSB) | ZERO | n_c | n_f | o (LSB) |
 |---|---|---|---|---|---|---|---|
-| fullscale tt | 5.0 | 916 | 915.26 | 27 | 27 | 52 | -17.8 |
-| fullscale ss_cold | 5.0 | 916 | 914.19 | 28 | 27 | 52 | -20.0 |
-| fullscale ff_hot | 5.0 | 937 | 937.48 | 27 | 28 | 41 | -17.0 |
-| linearity tt | 0.3, 2.5, 4.7 | 54, 457, 861 | 54.15, 457.69, 861.02 | 27 | 0, 13, 26 | 54, 41, 29 | -18.1 |
-| linearity ss_cold | 0.3, 2.5, 4.7 | 54, 458, 861 | 55.34, 457.50, 860.64 | 27 to 28 | 0, 13, 25 | 54, 42, 61 | -19.7 |
-| linearity ff_hot | 0.3, 2.5, 4.7 | 55, 468, 881 | 55.37, 468.67, 881.20 | 27 | 0, 14, 26 | 55, 20, 49 | -17.1 |
+| fullscale tt | 5.0 | 908 | 907.65 | 27 | 27 | 44 | -18.4 |
+| fullscale ss_cold | 5.0 | 908 | 906.15 | 28 | 27 | 44 | -20.8 |
+| fullscale ff_hot | 5.0 | 917 | 917.32 | 27 | 28 | 21 | -17.5 |
+| linearity tt | 0.3, 2.5, 4.7 | 54, 454, 854 | 54.19, 454.17, 854.14 | 27 | 0, 13, 26 | 54, 38, 22 | -18.6 |
+| linearity ss_cold | 0.3, 2.5, 4.7 | 53, 453, 853 | 55.23, 453.72, 853.33 | 28 to 29 | 0, 13, 25 | 53, 37, 53 | -20.9 |
+| linearity ff_hot | 0.3, 2.5, 4.7 | 55, 459, 862 | 55.44, 459.10, 862.52 | 27 | 0, 13, 26 | 55, 43, 30 | -17.6 |
 
 The comparator bench finds the trip point from a latch holding 0 and from one
 holding 1, and steps the input 1 uV to 10 mV beyond the trip point that
@@ -198,7 +202,7 @@ seq_fine_exit_cmp_out ends FINE on CMP_OUT instead of the captured decision
 and is caught by logic_failures.
 
 The sequencer is routed by flow/flow.py through the kit's stock OpenROAD
-flow in 448 cells with no violation, in about 210 s on one core. It is timed
+flow in 448 cells with no violation, in about 320 CPU seconds. It is timed
 with one Liberty corner loaded at a time (slow 1.08 V, 125 C and fast
 1.32 V, -40 C), a 5 % derate and the routed SPEF. Its slack figures are
 listed below.
@@ -221,31 +225,32 @@ Their own rows are listed below.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| unit_rout (Mohm), extracted array | at least 10 | 268 | 197 | 64.0 |
+| unit_rout (Mohm), extracted array | at least 10 | 227 | 156 | 57.6 |
 | amp_gain (dB), extracted amplifier | at least 60 | 62.6 | 61.9 | 62.0 |
 
 | Block | Area (um2) | Picture |
 |---|---|---|
-| cdsadc_refarray | 2550.5 | ![cdsadc_refarray](doc/layout_refarray.png) |
+| cdsadc_refarray | 2688.6 | ![cdsadc_refarray](doc/layout_refarray.png) |
 | cdsadc_amp | 5626.4 | ![cdsadc_amp](doc/layout_amp.png) |
 
-The run took 4953 s wall and 439.2 CPU minutes, against the budget of 180
+The run took 10527 s wall and 1057.4 CPU minutes, against the budget of 180
 CPU minutes for the whole of CI (open, cpu_budget). The wall time of each
-converter run, taken from the times of its deck and log with up to ten runs
-on eight cores and so close to its CPU time, is given below.
+converter run, taken from the times of its deck and log with eight or more
+runs on eight cores, is given below.
 
 | Bench | Runs | Wall time per run (s) |
 |---|---|---|
-| linearity | 3 | 2197 (tt), 2150 (ss_cold), 2855 (ff_hot) |
-| fullscale | 3 | 989 (tt), 1028 (ss_cold), 916 (ff_hot) |
-| model | 3 | 473 (tt), 428 (ss_cold), 503 (ff_hot) |
-| agreement, three decks in parallel | 1 | 2053 |
-| power, with the flow | 1 | about 1200 (9df7ef0) |
-| offset, 110 C | 10 | 422 to 814 (9df7ef0) |
-| ratio, extracted array | 10 | 180 to 383 (9df7ef0) |
-| comparator | 3 | 243 to 283 (9df7ef0) |
-| flow | 1 | 255 (9df7ef0) |
-| logic | 1 | about 20 |
+| linearity | 3 | 3983 (tt), 4147 (ss_cold), 4366 (ff_hot) |
+| fullscale | 3 | 2127 (tt), 2225 (ss_cold), 1866 (ff_hot) |
+| ratio, extracted array | 30 | 728 to 971 |
+| offset, 110 C | 10 | 708 to 1292 |
+| model | 3 | 843 (tt), 825 (ss_cold), 880 (ff_hot) |
+| agreement, three decks in parallel | 1 | 2617 |
+| power, with the flow | 1 | 1713 |
+| comparator | 3 | 483 to 584 |
+| zero_spread, 110 C | 10 | 94 to 128 |
+| flow | 1 | 513 |
+| logic | 1 | 36 |
 | loop, dump_loop | 12 | AC analyses |
 
 The residue sweep is recorded in section 4.
@@ -281,44 +286,40 @@ The agreement row is therefore printed beside that spread
 (agreement_options in signoff/pending).
 
 The model's figures at the three corners are listed below (model bench in
-the clean-clone CI run at c3dc0d4, the model on block figures from schematic
+the clean-clone CI run at cc8ac3d, the model on block figures from schematic
 blocks with the extracted array and amplifier; the noise is an estimate from `.noise`,
 because ngspice has no periodic noise analysis).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| inl_lsb (limit 1, stretch 0.5) | 0.391 | 0.144 | **2.553** |
-| dnl_lsb | 0.151 | 0.040 | 1.000 |
-| gain error before trim (%) | 1.93 | 1.24 | 5.04 |
-| offset (LSB) | 0.21 | -0.61 | -0.12 |
-| noise (LSB rms, estimate) | 0.52 | 1.16 | 0.61 |
-| V_LSB (mV) | 0.4796 | 0.4378 | 0.5300 |
-| ratio, coarse count in a run (LSB) | -0.132 | -0.040 | -0.943 |
-| o at the latch (LSB) | -31.2 | -37.5 | -25.0 |
-| Z, S (LSB) | 26.05, 94.07 | 29.95, 109.25 | 23.95, 85.63 |
+| inl_lsb (limit 1, stretch 0.5) | 0.433 | 0.751 | 0.400 |
+| dnl_lsb | 0.282 | 0.419 | 0.292 |
+| gain error before trim (%) | 1.11 | 0.54 | 2.68 |
+| offset (LSB) | 0.21 | -0.64 | -0.09 |
+| noise (LSB rms, estimate) | 0.45 | 0.42 | 0.59 |
+| V_LSB (mV) | 0.4795 | 0.4375 | 0.5293 |
+| ratio, coarse count in a run (LSB) | 0.144 | 0.214 | -0.172 |
+| o at the latch (LSB) | -33.9 | -41.6 | -26.7 |
+| Z, S (LSB) | 26.06, 94.09 | 29.97, 109.34 | 23.98, 85.74 |
 
 The INL follows the ratio. Below S the code is all FINE pulses, so a ratio
 error of epsilon a coarse count opens a step of about (S/32 - 1) epsilon
-against the end-point line, plus a sawtooth of epsilon. At ff_hot the ratio
-of -0.94 LSB gives 2.55 LSB, and the row stands in signoff/pending with the
-ratio's cause (design review R21).
+against the end-point line, plus a sawtooth of epsilon. At ss_cold, where S
+is largest, the ratio of 0.214 LSB gives 0.75 LSB, inside the row's 1 LSB
+and outside the stretch row's 0.5 LSB.
 
-The agreement bench at tt (`signoff sim signoff/cdsadc.toml agreement --corner
-tt`, schematic blocks with the extracted array and amplifier) gave the codes
-below, so model_agreement reads 1 LSB against its limit of 1. The same
-figures came from a run in the working tree of c3dc0d4 and from a run at
-8efe5ee in a fresh clone under a mixed-case path, after `make rtl layout`
-(85 CPU minutes, 29 minutes wall with nothing beside it). The charges agree within 0.18 LSB, and the codes differ by one
-because the model's ZERO lands at a different residue. The bench took 84 CPU
-minutes (28 minutes wall, its three conversions in parallel), and the model
-bench about 7 CPU minutes a corner, so the two add about 105 CPU minutes
-against the 60 planned (cpu_budget in signoff/pending).
+The agreement bench at tt (schematic blocks with the extracted array and
+amplifier, in the same CI run) gave the codes below, so model_agreement
+reads 1 LSB against its limit of 1. The charges agree within 0.1 LSB, and
+the code of 0.3 uA differs by one because the model's ZERO lands at a
+different residue. The bench took 2617 s wall, its three conversions in
+parallel, and the model bench 825 to 880 s a corner.
 
 | Input (uA) | Transistor code | Transistor charge (LSB) | Model code | Model charge (LSB) |
 |---|---|---|---|---|
-| 0.3 | 54 | 54.345 | 55 | 54.424 |
-| 2.5 | 456 | 456.27 | 457 | 456.41 |
-| 4.7 | 858 | 858.19 | 859 | 858.37 |
+| 0.3 | 54 | 54.359 | 55 | 54.435 |
+| 2.5 | 453 | 452.887 | 453 | 452.917 |
+| 4.7 | 852 | 851.470 | 852 | 851.374 |
 
 `make sweep` converted the residue set of `tools/sweep.py` at tt on
 transistors (fullscale deck, `python3 tools/sweep.py -j 3` at commit
@@ -391,19 +392,20 @@ The model bench also prints the range margins over the rppd and cap_cmim
 corners and 0, 27 and 110 C, scaled from the corner's own characterisation,
 with e at plus and minus four sigma of that temperature's record. The supply
 enters only through the three corners' own characterisation. The margins
-are listed below (model bench, `signoff sim` at commit 34f28bc).
+are listed below (model bench, clean-clone CI run at cc8ac3d).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | grid_zero_low, fewest ZERO counts | at least 4 | 10 | 7 | 14 |
 | grid_zero_high, most ZERO counts | at most 52 | 42 | 38 | 48 |
-| grid_fine_high, most FINE counts after a coarse phase | at most 92 | 71 | 59 | 91 |
+| grid_fine_high, most FINE counts after a coarse phase | at most 92 | 70 | 58 | 90 |
 | grid_fine_alone_high, most FINE counts with COARSE skipped | at most 123 | 122 | 119 | **127** |
-| grid_landing, fewest FINE counts after a coarse phase | at least 4 | **0** | **0** | 16 |
+| grid_landing, fewest FINE counts after a coarse phase | at least 4 | **0** | **0** | 14 |
 | grid_flagged, in-range conversions flagged with e at its mean | 0 | 0 | 0 | **30** |
 
-The landing misses at k near 0.81 because the latch reads o about 15 to 21 LSB
-further out than S = 94 was chosen for (R30). At ff_hot with wcs resistors
+The landing misses at k near 0.81 because the latch reads o at -33.9 and
+-41.6 LSB at tt and ss_cold, 11 to 25 LSB further out than the -17 to
+-23 LSB that S = 94 was chosen for (R30). At ff_hot with wcs resistors
 and capacitors at 0 C, S reaches about 125 LSB, because the ff devices add
 about 11 % to S in LSB on top of the passives' 1.23, so FINE with COARSE
 skipped overflows its 127 counts. Each miss stands in signoff/pending.
@@ -412,19 +414,22 @@ The planted fault vref_coarse_resistor_short draws the coarse threshold
 resistor 39.4 um long instead of 98.4 um. S falls to 53 LSB, COARSE lands
 above V_TF for part of every residue, and the model reads an INL of 19.8 LSB
 with 605 missing codes at tt (`signoff sim` of the model bench on a patched
-copy of this landing). signoff itself cannot judge the fault while spec:inl
-fails at ff_hot without it, so the fault stands in signoff/pending.
+copy of an earlier landing). In the CI run at cc8ac3d spec:inl caught it
+with 19.9 to 22.0 LSB at the three corners.
 
 ## 5. Crossed corners
 
 The fullscale, ratio and comparator benches were run at six crossings of
-supply, temperature, process and passives that the three locked corners miss,
-by `make crossings` at commit 9df7ef0 (run as `python3 tools/crossings.py -j 2`
-beside the CI run of section 3, 18 runs, 89 minutes wall and 150 CPU
-minutes). Each run is one `signoff sim` of the converter's configuration at a
-scratch corner, without mismatch, so the ratio row, which signoff judges over
-samples, is held to its limits here on the nominal figure. The blocks are as
-in section 3. The crossings are listed below.
+supply, temperature, process and passives that the three locked corners
+miss. Each run is one `signoff sim` of the converter's configuration at a
+scratch corner, without mismatch, so the ratio rows, which signoff judges
+over samples, are held to their limits here on the nominal figures. The
+blocks are as in section 3. The ratio and comparator benches were run on the
+circuit of commit cc8ac3d (`python3 tools/crossings.py --bench ratio -j 4`
+and `--bench comparator -j 2`, 12 runs, about 115 CPU minutes). The
+fullscale columns come from `make crossings` at commit 9df7ef0 and were not
+run again on the present comparator and array. The crossings are listed
+below.
 
 | Name | Process | VDD (V) | Temp (C) | res, hbt | cap |
 |---|---|---|---|---|---|
@@ -435,27 +440,25 @@ in section 3. The crossings are listed below.
 | tt_res_slow_cap_fast | tt | 1.08 | 110 | wcs | bcs |
 | tt_res_fast_cap_slow | tt | 1.32 | 0 | bcs | wcs |
 
-Every fullscale crossing converts 5 uA with no flag, and every row of the
-fullscale bench is met. ss_hot_low, where the second circuit raised ZERR and
-read 896 for a charge of 927.9 LSB, now gives 932. The results are
-summarised in the following table.
+Every row of the ratio and comparator benches is met at every crossing. The
+results are summarised in the following table. The ratio columns give the
+lone coarse count and the lowest and highest of the 27 counts inside the
+28-count run.
 
-| Crossing | Code | Time (us) | ZERO | n_c | n_f | o (LSB) | ratio (LSB) | margin (ns) | fire (ns) | settle (LSB) | trip distance (LSB) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot_low | 932 | 8.06 | 30 | 27 | 68 | -22.9 | -0.119 | 5.78 | 2.99 | 0.080 | 0.031 |
-| ff_cold_high | 912 | 5.26 | 25 | 28 | 16 | -15.3 | 0.046 | 12.09 | 1.07 | 0.061 | 0.009 |
-| ff_hot_low | 937 | 6.46 | 24 | 28 | 41 | -16.8 | **-0.514** | 10.44 | 1.71 | 0.021 | 0.009 |
-| ss_cold_high | 922 | 7.61 | 31 | 27 | 58 | -19.7 | 0.004 | 9.98 | 1.77 | **0.260** | 0.100 |
-| tt_res_slow_cap_fast | 943 | 6.86 | 26 | 28 | 47 | -18.3 | **-0.639** | 8.88 | 2.12 | 0.155 | 0.044 |
-| tt_res_fast_cap_slow | 907 | 6.71 | 28 | 27 | 43 | -18.4 | 0.146 | 11.03 | 1.42 | 0.035 | 0.004 |
+| Crossing | Code | Time (us) | ZERO | n_c | n_f | o (LSB) | ratio, lone (LSB) | ratio, in run (LSB) | margin (ns) | fire (ns) | settle (LSB) | trip distance (LSB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_low | 932 | 8.06 | 30 | 27 | 68 | -22.9 | -0.006 | 0.018 to 0.034 | 7.39 | 2.99 | 0.062 | 0.017 |
+| ff_cold_high | 912 | 5.26 | 25 | 28 | 16 | -15.3 | 0.065 | 0.112 to 0.123 | 12.33 | 1.07 | 0.026 | 0.002 |
+| ff_hot_low | 937 | 6.46 | 24 | 28 | 41 | -16.8 | -0.215 | -0.216 to -0.189 | 10.80 | 1.70 | 0.022 | 0.004 |
+| ss_cold_high | 922 | 7.61 | 31 | 27 | 58 | -19.7 | 0.033 | 0.088 to 0.098 | 10.66 | 1.77 | 0.106 | 0.071 |
+| tt_res_slow_cap_fast | 943 | 6.86 | 26 | 28 | 47 | -18.3 | -0.196 | -0.143 to -0.137 | 9.66 | 2.12 | 0.155 | 0.028 |
+| tt_res_fast_cap_slow | 907 | 6.71 | 28 | 27 | 43 | -18.4 | 0.123 | 0.181 to 0.187 | 11.42 | 1.42 | 0.033 | 0.004 |
 
-Three figures miss their rows, and each stands in signoff/pending. The ratio
-misses 0.5 LSB at ff_hot_low and tt_res_slow_cap_fast (crossed:ratio, design
-review R21), and the comparator's settle misses 0.2 LSB at ss_cold_high
-(crossed:comparator). Every other comparator figure is met at every
-crossing, with no wrong decision, kick 0.16 to 0.39 mV and offset -0.099 to
-0.002 mV. The dump buffer's shift at 1.08 V, 110 C (crossed:dumpbuf_shift)
-was not run again.
+The code, time, ZERO, n_c, n_f and o columns are from 9df7ef0, where every
+crossing converted 5 uA with no flag and met every row of the fullscale
+bench. The comparator makes no wrong decision at any crossing, with kick
+0.16 to 0.39 mV and offset -0.079 to 0.004 mV. The dump buffer's shift at
+1.08 V, 110 C (crossed:dumpbuf_shift) was not run again.
 
 ## 6. Set-up
 
