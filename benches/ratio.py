@@ -67,7 +67,7 @@ def read_records(lines):
 # Figures
 # ---------------------------------------------------------------------------
 def levels(plan, steps):
-    """Output level of every sample against sample 0, in uV."""
+    """Capacitor voltage of every sample against sample 0, in uV."""
     last = plan["fine"] + plan["fine_counts"] + 1
     missing = [sample for sample in range(1, last + 1) if sample not in steps]
     if missing:
@@ -90,7 +90,8 @@ def figures(plan, steps):
     def error(step):
         return (step - fine32) / (fine32 / FINE_PULSES)
 
-    # two samples inside the run have eight pulses of every unit between them
+    # the lone count and the fine pulses are read between quiet counts, two
+    # after each; two samples inside the run hold eight pulses of every unit
     lone_step = level[lone + 2] - level[lone - 1]
     run_steps = [level[sample + 1] - level[sample] for sample in range(run, run + plan["run_counts"] - 1)]
     run_errors = [error(step) for step in run_steps]
