@@ -140,7 +140,11 @@ long as COARSE at full scale. Each is held against 32 rotated fine pulses
 of the same run, read as the integrating capacitor's voltage. The lone count
 reads 0.039 to 0.108, 0.121 to 0.196 and -0.335 to -0.185 LSB at tt,
 ss_cold and ff_hot, and the counts inside the run 0.089 to 0.175, 0.179 to
-0.261 and -0.338 to -0.148 LSB.
+0.261 and -0.338 to -0.148 LSB. These are from the CI run at cc8ac3d, whose
+ratio deck carried the whole comparator on the output. The deck now carries
+only the comparator's input filter and input pair, which moved sample 1 by
+under 0.008 LSB at each corner (scratch runs of the sample 1 decks); the 30
+runs were not repeated with it.
 
 The project's own rows are met in every run. They are listed below.
 
@@ -242,7 +246,7 @@ runs on eight cores, is given below.
 |---|---|---|
 | linearity | 3 | 3983 (tt), 4147 (ss_cold), 4366 (ff_hot) |
 | fullscale | 3 | 2127 (tt), 2225 (ss_cold), 1866 (ff_hot) |
-| ratio, extracted array | 30 | 728 to 971 |
+| ratio, extracted array | 30 | 728 to 971 (whole comparator; 298 s for one run alone at tt with its input load only) |
 | offset, 110 C | 10 | 708 to 1292 |
 | model | 3 | 843 (tt), 825 (ss_cold), 880 (ff_hot) |
 | agreement, three decks in parallel | 1 | 2617 |
