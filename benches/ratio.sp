@@ -93,12 +93,10 @@ Xarray   ibias p0 p1 p2 p3 pb0 pb1 pb2 pb3 sum vdd vbn vdd vss cdsadc_refarray
 Xamp     vcmr sum out vbn vdd vss cdsadc_amp
 Xcint    out sum cap_cmim w=103.3u l=103.3u
 Xreset   sum out rst vdd vss cdsadc_reset
-* The comparator loads the output through its input filter and input pair
-* only: with CMP_EN low nothing behind them moves charge onto OUT. The bench
-* carries that load (filter, the three 32u/2u devices on a 2.5 uA tail) in
-* place of the whole comparator, which made a 600 ns cut 1.8 times as long
-* (74 s against 41 s, three runs at once); on sample 1 at
-* tt, ss_cold and ff_hot the errors moved by under 0.008 LSB.
+* The comparator's load on OUT: its input filter and the three 32u/2u input
+* devices on a 2.5 uA tail, as in cdsadc_comparator. With CMP_EN low nothing
+* behind them moves charge onto OUT, and the whole comparator would almost
+* double the run time.
 XRSEEN   out seen vss rppd w=0.5u l=19u b=0
 XCSEEN   seen vss cap_cmim w=25.8u l=25.8u
 XMPIN    vdd seen ptail vss sg13_lv_nmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u

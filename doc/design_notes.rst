@@ -917,6 +917,12 @@ of its deck on the schematic at ss_cold with the array's nodes saved.
      - Rejected. A feed of 15 uA read -0.18 to -0.27 LSB inside a run at
        ff_hot from the output, against -0.69 to -0.96 before and -0.05
        to 0.02 with 20 uA, so 20 uA was kept.
+   * - CI at cc8ac3d did not finish in 7200 s.
+     - The 30 ratio runs, each with the whole comparator on the output,
+       took 418 of 1057 CPU minutes and delayed the benches queued after
+       them.
+     - The deck carries the comparator's input filter and input pair only
+       (b191397); not yet run through CI.
 
 1.18 ZERO at 110 C over mismatch
 --------------------------------
