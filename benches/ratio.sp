@@ -104,7 +104,11 @@ XMPFINE  vdd vcmr ptail vss sg13_lv_nmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=
 XMPCOARSE vdd vcmr ptail vss sg13_lv_nmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 Itail    ptail 0 2.5u
 
-.option method=gear reltol=1e-4 trtol=1 chgtol=1e-14
+* Trapezoidal steps at reltol 2e-4 read within 0.015 LSB of a gear run at
+* reltol 3e-5 and chgtol 1e-15 at tt, ss_cold and ff_hot, where gear at
+* reltol 1e-4 read 0.025 to 0.074 LSB high, in two thirds of its Newton
+* iterations (design notes 1.17)
+.option method=trap reltol=2e-4 trtol=1 chgtol=1e-14
 .save v(out) v(sum)
 
 * ============================================================================

@@ -10,6 +10,7 @@ import json
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -33,16 +34,18 @@ CORNER_PASSIVES = {"typ": ("res_typ", "cap_typ"), "wcs": ("res_wcs", "cap_wcs"),
 # Characterisation
 # ----------------------------------------------------------------------------
 def characterise(corner, options=OPTIONS, step=MAX_STEP_S):
-    """Every block figure the model needs, one flat dict."""
+    """Every block figure the model needs, one flat dict. The pulse deck,
+    the longest, runs beside the others, each deck in a folder of its own."""
     from model import blocks, comparator, pulses
-    figures = {}
-    figures.update(pulses.characterise(corner, options, step))
-    figures.update({f"levels_{name}": value for name, value in blocks.levels(corner, options, step).items()})
-    figures.update(blocks.window(corner, options, step))
-    figures.update(blocks.leakage(corner, options, step))
-    figures.update(blocks.noise(corner, options, step))
-    figures.update(comparator.trip(corner, options, step))
-    figures.update(comparator.noise(corner, options))
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        pulsed = pool.submit(pulses.characterise, corner, options, step)
+        figures = {f"levels_{name}": value for name, value in blocks.levels(corner, options, step).items()}
+        figures.update(blocks.window(corner, options, step))
+        figures.update(blocks.leakage(corner, options, step))
+        figures.update(blocks.noise(corner, options, step))
+        figures.update(comparator.trip(corner, options, step))
+        figures.update(comparator.noise(corner, options))
+        figures.update(pulsed.result())
     return figures
 
 
