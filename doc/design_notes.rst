@@ -922,7 +922,58 @@ of its deck on the schematic at ss_cold with the array's nodes saved.
        took 418 of 1057 CPU minutes and delayed the benches queued after
        them.
      - The deck carries the comparator's input filter and input pair only
-       (b191397); not yet run through CI.
+       (b191397). CI at 39e2e79 then ended the spec check but was stopped
+       in the faults check.
+   * - CI at 39e2e79 did not finish in 7200 s.
+     - A ratio run still took about 290 s alone at tt at reltol 1e-4 with
+       gear. The model bench ran its decks one after another (about 850 s
+       a corner, 600 of them the pulse deck), in the spec check and again
+       for the vref fault in the faults check.
+     - The ratio deck integrates with trap at reltol 2e-4 (table below):
+       two thirds of the Newton iterations, and nearer a tight run. The
+       model's pulse deck runs in a thread beside its other decks. The
+       clean-clone run at 44706d8 took 6702 s on this machine (spec check
+       6033 s, faults 559 s); ratio runs 216 to 300 s, model 542 to 634 s.
+   * - Tried for CI time: the converter decks at their own 0.25 ns step,
+       without the 0.1 ns limit.
+     - Two of five offset samples at 110 C stopped with a timestep too
+       small (``signoff sim``, scratch); fullscale at ss_cold and power at
+       tt ran through.
+     - Rejected; the 0.1 ns limit of 1.10 stays.
+
+The ratio deck's options were chosen on its nominal deck at each corner
+(scratch runs of the deck that ``signoff sim`` writes, run at once with up
+to eleven others). Errors in LSB, the lone count and the mean of the counts
+inside the run; iterations in thousands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Options (trtol 1, chgtol 1e-14 unless named)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gear, reltol 3e-5, chgtol 1e-15 (reference)
+     - 0.041, 0.094
+     - 0.086, 0.136
+     - -0.280, -0.261
+   * - gear, reltol 1e-4 (before)
+     - 0.073, 0.129; 194
+     - 0.151, 0.210; 195
+     - -0.254, -0.230; 197
+   * - trap, reltol 1e-4
+     - 0.060, 0.112; 152
+     - 0.108, 0.163; 149
+     - -0.275, -0.255; 156
+   * - trap, reltol 2e-4 (taken)
+     - 0.055, 0.108; 127
+     - 0.089, 0.135; 121
+     - -0.272, -0.257; 128
+
+At tt, gear at reltol 2e-4 read 0.092 and 0.151, and gear at reltol 1e-4
+with chgtol 1e-13 0.143 and 0.202; a 0.5 or 1 ns print step in place of
+0.2 ns moved the figures by about 0.01 LSB and saved 6 % of the time.
 
 1.18 ZERO at 110 C over mismatch
 --------------------------------

@@ -214,14 +214,13 @@ its status on the present circuit.
        clocked references.
      - .ci/run prints its CPU time; README table of simulated time and
        rate per bench.
-     - Not met. The clean-clone runs at cff8ae5 and 9df7ef0 took 355.9
-       and 347.7 CPU minutes (3171 and 3828 s wall), and the one at
-       75fe0c7 361.1 (2979 s).
-       Converter runs take 135 to 226 seconds a simulated microsecond with
-       eight at once (README table); the comparator's replica chain now
-       runs only around a decision (35 % fewer Newton iterations in a cut
-       run with it held), and the 0.1 ns step limit against R17 costs
-       about a fifth more (pending).
+     - Not met. The clean-clone run at 44706d8 took 701.6 CPU minutes
+       (6702 s wall on eight cores). Converter runs take 23 to 57 minutes
+       each (README table); the comparator's replica chain runs only
+       around a decision, the ratio deck integrates with trap at reltol
+       2e-4, and the model runs its pulse deck beside its other decks.
+       The 0.1 ns step limit against R17 stays: without it two of five
+       offset samples stopped (design notes 1.17) (pending).
    * - R14
      - high
      - An RC fire delay moved from 0.85 to 2.2 ns over corners, so the
@@ -256,6 +255,9 @@ its status on the present circuit.
        bench was tried at the project's reltol 1e-3 and chgtol 1e-13 and
        read 0.756 and 0.812 LSB against 0.013 and 0.039 with its own
        options in two samples at tt, so it keeps them (design notes 1.10).
+       It now integrates with trap at reltol 2e-4, within 0.015 LSB of a
+       reltol 3e-5 run of its nominal deck at three corners, where gear at
+       reltol 1e-4 read up to 0.074 LSB high (design notes 1.17).
        ``xtrtol=7`` was tried earlier and broke the d_cosim interface.
    * - R17
      - high

@@ -105,8 +105,9 @@ range plan and the measured overshoot behind S are in doc/design_notes.rst
 ## 3. Results
 
 The figures below come from the clean-clone run of `.ci/run` at commit
-cc8ac3d on this machine (8 cores). Other simulations ran beside it for about
-50 of its minutes, so its times are long. cdsadc_refarray and cdsadc_amp are
+cc8ac3d on this machine (8 cores). The ratio rows and the run times come
+from the clean-clone run at 44706d8, whose other rows read the same worst
+figures and ranges as at cc8ac3d. cdsadc_refarray and cdsadc_amp are
 simulated from their extracted layouts (capacitance only); every other block
 is its schematic with junction areas and estimated wire loads, the
 comparator bench launches CMP_EN and loads CMP_OUT with the kit's own flop
@@ -122,8 +123,8 @@ stand in signoff/pending, and the three planted faults were caught.
 | conversion_time (us) | at most 12 | 6.71 | 6.76 | 5.61 | met |
 | fullscale_code | 768 to 1022 | 908 | 908 | 917 | met |
 | fullscale_code_typical | 806 to 986 at tt | 908 | | | met |
-| ratio_error (LSB), 10 samples at tt, extracted array | within 0.5 | 0.039 to 0.175 | | | met |
-| ratio_error_corners (LSB), 10 samples at ss_cold and ff_hot, extracted array | within 0.5 | | 0.121 to 0.261 | -0.338 to -0.148 | met |
+| ratio_error (LSB), 10 samples at tt, extracted array | within 0.5 | 0.031 to 0.161 | | | met |
+| ratio_error_corners (LSB), 10 samples at ss_cold and ff_hot, extracted array | within 0.5 | | 0.082 to 0.217 | -0.354 to -0.167 | met |
 | input_offset (LSB), 10 samples at tt, 110 C | within 2 | 0.214 to 0.442 | | | met |
 | power (uW) | at most 400 at tt | 382.59 (137.59 analog, 245.00 logic) | | | met |
 | phase_margin (deg), worst of 0 and 110 C | at least 55 | 65.0 | 65.9 | 62.2 | met |
@@ -138,13 +139,12 @@ The ratio rows take every coarse count of the ratio bench: one lone count
 between quiet counts, and the 27 counts inside a run of 28 coarse counts, as
 long as COARSE at full scale. Each is held against 32 rotated fine pulses
 of the same run, read as the integrating capacitor's voltage. The lone count
-reads 0.039 to 0.108, 0.121 to 0.196 and -0.335 to -0.185 LSB at tt,
-ss_cold and ff_hot, and the counts inside the run 0.089 to 0.175, 0.179 to
-0.261 and -0.338 to -0.148 LSB. These are from the CI run at cc8ac3d, whose
-ratio deck carried the whole comparator on the output. The deck now carries
-only the comparator's input filter and input pair, which moved sample 1 by
-under 0.008 LSB at each corner (scratch runs of the sample 1 decks); the 30
-runs were not repeated with it.
+reads 0.031 to 0.093, 0.082 to 0.148 and -0.353 to -0.211 LSB at tt,
+ss_cold and ff_hot, and the counts inside the run 0.082 to 0.161, 0.136 to
+0.217 and -0.354 to -0.167 LSB. The deck carries the comparator's input
+filter and input pair on the output, and integrates with trap at reltol
+2e-4, which reads within 0.015 LSB of a reltol 3e-5 run of the nominal deck
+at each corner (design notes 1.17).
 
 The project's own rows are met in every run. They are listed below.
 
@@ -237,24 +237,26 @@ Their own rows are listed below.
 | cdsadc_refarray | 2688.6 | ![cdsadc_refarray](doc/layout_refarray.png) |
 | cdsadc_amp | 5626.4 | ![cdsadc_amp](doc/layout_amp.png) |
 
-The run took 10527 s wall and 1057.4 CPU minutes, against the budget of 180
-CPU minutes for the whole of CI (open, cpu_budget). The wall time of each
-converter run, taken from the times of its deck and log with eight or more
-runs on eight cores, is given below.
+The clean-clone run at 44706d8 took 6702 s wall and 701.6 CPU minutes
+(spec check 6033 s, faults check 559 s), against the budget of 180 CPU
+minutes for the whole of CI (open, cpu_budget). The wall time of each run,
+taken from the times of its deck and its last file, is given below; up to
+eight runs share the eight cores. The agreement bench starts among the last
+and ends the spec check alone.
 
 | Bench | Runs | Wall time per run (s) |
 |---|---|---|
-| linearity | 3 | 3983 (tt), 4147 (ss_cold), 4366 (ff_hot) |
-| fullscale | 3 | 2127 (tt), 2225 (ss_cold), 1866 (ff_hot) |
-| ratio, extracted array | 30 | 728 to 971 (whole comparator; 298 s for one run alone at tt with its input load only) |
-| offset, 110 C | 10 | 708 to 1292 |
-| model | 3 | 843 (tt), 825 (ss_cold), 880 (ff_hot) |
-| agreement, three decks in parallel | 1 | 2617 |
-| power, with the flow | 1 | 1713 |
-| comparator | 3 | 483 to 584 |
-| zero_spread, 110 C | 10 | 94 to 128 |
-| flow | 1 | 513 |
-| logic | 1 | 36 |
+| linearity | 3 | 3125 (tt), 3177 (ss_cold), 3409 (ff_hot) |
+| fullscale | 3 | 1523 (tt), 1597 (ss_cold), 1356 (ff_hot) |
+| ratio, extracted array | 30 | 216 to 300 |
+| offset, 110 C | 10 | 513 to 976 |
+| model, the pulse deck beside the others | 3 | 542 (tt), 572 (ss_cold), 634 (ff_hot) |
+| agreement, three decks in parallel | 1 | 2270 |
+| power, with the flow | 1 | 1791 |
+| comparator | 3 | 531 (tt), 547 (ss_cold), 425 (ff_hot) |
+| zero_spread, 110 C | 10 | 92 to 116 |
+| flow | 1 | 437 |
+| logic | 1 | 34 |
 | loop, dump_loop | 12 | AC analyses |
 
 The residue sweep is recorded in section 4.
