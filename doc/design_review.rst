@@ -255,9 +255,8 @@ its status on the present circuit.
        bench was tried at the project's reltol 1e-3 and chgtol 1e-13 and
        read 0.756 and 0.812 LSB against 0.013 and 0.039 with its own
        options in two samples at tt, so it keeps them (design notes 1.10).
-       It now integrates with trap at reltol 2e-4, within 0.015 LSB of a
-       reltol 3e-5 run of its nominal deck at three corners, where gear at
-       reltol 1e-4 read up to 0.074 LSB high (design notes 1.17).
+       It now integrates with trap at reltol 2e-4, nearer a tight run
+       than gear at reltol 1e-4 (design notes 1.17).
        ``xtrtol=7`` was tried earlier and broke the d_cosim interface.
    * - R17
      - high
