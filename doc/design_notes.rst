@@ -206,7 +206,8 @@ The failures below are open. They stand in signoff/pending.
 ----------
 
 The failures met while cdsadc_refarray and cdsadc_amp were drawn are listed
-below. Each was found by signoff's DRC or LVS on the drawn block.
+below. Each was found by signoff's DRC or LVS on the drawn block, except
+where its row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +228,12 @@ below. Each was found by signoff's DRC or LVS on the drawn block.
      - n-taps only at the row ends left its middle more than 20 um from a
        tap.
      - A third n-tap in the middle, one XMPHIGH copy moved beside it.
+   * - LU.b in the NMOS rows of the array, found outside signoff: the
+       middle of the reference column lay 20.1 um from a p-tap.
+     - p-taps stood only at the row ends, 40.2 um apart. The kit's deck
+       marks only a device wholly out of reach, so signoff's DRC passed.
+     - A p-tap on the axis, in the free middle column of the steering row.
+       The farthest N+ active point is now 18.1 um from a p-tap.
    * - M2.d and M4.d on via stacks.
      - 0.29 um middle pads are under the 0.144 um2 minimum area.
      - 0.39 um middle pads, and every track at least 0.6 um long.
