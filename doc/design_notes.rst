@@ -233,7 +233,8 @@ where its row says otherwise.
      - p-taps stood only at the row ends, 40.2 um apart. The kit's deck
        marks only a device wholly out of reach, so signoff's DRC passed.
      - A p-tap on the axis, in the free middle column of the steering row.
-       The farthest N+ active point is now 18.1 um from a p-tap.
+       The farthest N+ active point is now 18.1 um from a p-tap, measured
+       on the drawn GDS by a scratch script outside the project.
    * - M2.d and M4.d on via stacks.
      - 0.29 um middle pads are under the 0.144 um2 minimum area.
      - 0.39 um middle pads, and every track at least 0.6 um long.
