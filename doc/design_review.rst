@@ -214,9 +214,10 @@ its status on the present circuit.
        clocked references.
      - .ci/run prints its CPU time; README table of simulated time and
        rate per bench.
-     - Not met. The clean-clone run at 44706d8 took 701.6 CPU minutes
-       (6702 s wall on eight cores). Converter runs take 23 to 57 minutes
-       each (README table); the comparator's replica chain runs only
+     - Not met. The clean-clone run at e126db0 took 410.0 CPU minutes
+       (4140 s wall on eight cores), and the one at 44706d8 701.6 on a
+       slower day. Converter runs take 11 to 31 minutes each at e126db0
+       (README table); the comparator's replica chain runs only
        around a decision, the ratio deck integrates with trap at reltol
        2e-4, and the model runs its pulse deck beside its other decks.
        The 0.1 ns step limit against R17 stays: without it two of five

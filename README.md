@@ -105,9 +105,7 @@ range plan and the measured overshoot behind S are in doc/design_notes.rst
 ## 3. Results
 
 The figures below come from the clean-clone run of `.ci/run` at commit
-cc8ac3d on this machine (8 cores). The ratio rows and the run times come
-from the clean-clone run at 44706d8, whose other rows read the same worst
-figures and ranges as at cc8ac3d. cdsadc_refarray and cdsadc_amp are
+e126db0 on this machine (8 cores). cdsadc_refarray and cdsadc_amp are
 simulated from their extracted layouts (capacitance only); every other block
 is its schematic with junction areas and estimated wire loads, the
 comparator bench launches CMP_EN and loads CMP_OUT with the kit's own flop
@@ -123,25 +121,25 @@ stand in signoff/pending, and the three planted faults were caught.
 | conversion_time (us) | at most 12 | 6.71 | 6.76 | 5.61 | met |
 | fullscale_code | 768 to 1022 | 908 | 908 | 917 | met |
 | fullscale_code_typical | 806 to 986 at tt | 908 | | | met |
-| ratio_error (LSB), 10 samples at tt, extracted array | within 0.5 | 0.031 to 0.161 | | | met |
-| ratio_error_corners (LSB), 10 samples at ss_cold and ff_hot, extracted array | within 0.5 | | 0.082 to 0.217 | -0.354 to -0.167 | met |
-| input_offset (LSB), 10 samples at tt, 110 C | within 2 | 0.214 to 0.442 | | | met |
-| power (uW) | at most 400 at tt | 382.59 (137.59 analog, 245.00 logic) | | | met |
+| ratio_error (LSB), 10 samples at tt, extracted array | within 0.5 | 0.032 to 0.160 | | | met |
+| ratio_error_corners (LSB), 10 samples at ss_cold and ff_hot, extracted array | within 0.5 | | 0.081 to 0.218 | -0.354 to -0.168 | met |
+| input_offset (LSB), 10 samples at tt, 110 C | within 2 | 0.215 to 0.443 | | | met |
+| power (uW) | at most 400 at tt | 382.60 (137.60 analog, 245.00 logic) | | | met |
 | phase_margin (deg), worst of 0 and 110 C | at least 55 | 65.0 | 65.9 | 62.2 | met |
 | dumpbuf_phase_margin (deg), worst of 0 and 110 C | at least 55 | 76.4 | 84.3 | 70.5 | met |
 | logic_failures, logic_checked, logic_reset | 0, at least 200, 0 | 0, 241, 0 | | | met |
 | flow_violations, flow_setup_slack (ns), flow_hold_slack (ns) | 0, at least 0, at least 0 | 0, 0.791, 0.074 | | | met |
-| inl (LSB), model | at most 1 | 0.433 | 0.751 | 0.400 | met |
-| inl_stretch (LSB), model | at most 0.5, printed | 0.433 | 0.751 | 0.400 | stretch, missed at ss_cold |
+| inl (LSB), model | at most 1 | 0.431 | 0.758 | 0.397 | met |
+| inl_stretch (LSB), model | at most 0.5, printed | 0.431 | 0.758 | 0.397 | stretch, missed at ss_cold |
 | model_agreement (LSB) | at most 1 at tt | 1 | | | met |
 
 The ratio rows take every coarse count of the ratio bench: one lone count
 between quiet counts, and the 27 counts inside a run of 28 coarse counts, as
 long as COARSE at full scale. Each is held against 32 rotated fine pulses
 of the same run, read as the integrating capacitor's voltage. The lone count
-reads 0.031 to 0.093, 0.082 to 0.148 and -0.353 to -0.211 LSB at tt,
-ss_cold and ff_hot, and the counts inside the run 0.082 to 0.161, 0.136 to
-0.217 and -0.354 to -0.167 LSB. The deck carries the comparator's input
+reads 0.032 to 0.093, 0.081 to 0.138 and -0.352 to -0.211 LSB at tt,
+ss_cold and ff_hot, and the counts inside the run 0.084 to 0.160, 0.136 to
+0.218 and -0.354 to -0.168 LSB. The deck carries the comparator's input
 filter and input pair on the output, and integrates with trap at reltol
 2e-4, which reads within 0.015 LSB of a reltol 3e-5 run of the nominal deck
 at each corner (design notes 1.17).
@@ -170,12 +168,12 @@ of the decision that ends COARSE with the three slots after it taken out.
 
 | Run | Input (uA) | Code | Charge (LSB) | ZERO | n_c | n_f | o (LSB) |
 |---|---|---|---|---|---|---|---|
-| fullscale tt | 5.0 | 908 | 907.65 | 27 | 27 | 44 | -18.4 |
-| fullscale ss_cold | 5.0 | 908 | 906.15 | 28 | 27 | 44 | -20.8 |
-| fullscale ff_hot | 5.0 | 917 | 917.32 | 27 | 28 | 21 | -17.5 |
-| linearity tt | 0.3, 2.5, 4.7 | 54, 454, 854 | 54.19, 454.17, 854.14 | 27 | 0, 13, 26 | 54, 38, 22 | -18.6 |
-| linearity ss_cold | 0.3, 2.5, 4.7 | 53, 453, 853 | 55.23, 453.72, 853.33 | 28 to 29 | 0, 13, 25 | 53, 37, 53 | -20.9 |
-| linearity ff_hot | 0.3, 2.5, 4.7 | 55, 459, 862 | 55.44, 459.10, 862.52 | 27 | 0, 13, 26 | 55, 43, 30 | -17.6 |
+| fullscale tt | 5.0 | 908 | 907.76 | 27 | 27 | 44 | -18.5 |
+| fullscale ss_cold | 5.0 | 908 | 906.14 | 28 | 27 | 44 | -20.8 |
+| fullscale ff_hot | 5.0 | 917 | 917.33 | 27 | 28 | 21 | -17.5 |
+| linearity tt | 0.3, 2.5, 4.7 | 54, 454, 854 | 54.20, 454.12, 853.96 | 27 | 0, 13, 26 | 54, 38, 22 | -18.5 |
+| linearity ss_cold | 0.3, 2.5, 4.7 | 53, 453, 853 | 55.24, 453.73, 853.31 | 28 to 29 | 0, 13, 25 | 53, 37, 53 | -20.9 |
+| linearity ff_hot | 0.3, 2.5, 4.7 | 55, 459, 862 | 55.43, 459.11, 862.52 | 27 | 0, 13, 26 | 55, 43, 30 | -17.6 |
 
 The comparator bench finds the trip point from a latch holding 0 and from one
 holding 1, and steps the input 1 uV to 10 mV beyond the trip point that
@@ -237,26 +235,29 @@ Their own rows are listed below.
 | cdsadc_refarray | 2688.6 | ![cdsadc_refarray](doc/layout_refarray.png) |
 | cdsadc_amp | 5626.4 | ![cdsadc_amp](doc/layout_amp.png) |
 
-The clean-clone run at 44706d8 took 6702 s wall and 701.6 CPU minutes
-(spec check 6033 s, faults check 559 s), against the budget of 180 CPU
-minutes for the whole of CI (open, cpu_budget). The wall time of each run,
-taken from the times of its deck and its last file, is given below; up to
-eight runs share the eight cores. The agreement bench starts among the last
-and ends the spec check alone.
+The clean-clone run at e126db0 took 4140 s wall and 410.0 CPU minutes
+(spec check 3620 s, faults check 437 s), against the budget of 180 CPU
+minutes for the whole of CI (open, cpu_budget). The same decks at 44706d8,
+whose circuit lacks only one substrate tie, took 6702 s and 701.6 CPU
+minutes here on another day: run times on this machine vary that much from
+day to day. The wall time of each run of e126db0, taken
+from the times of its first and its last file, is given below; up to eight
+runs share the eight cores. The agreement bench starts among the last and
+ends the spec check alone.
 
 | Bench | Runs | Wall time per run (s) |
 |---|---|---|
-| linearity | 3 | 3125 (tt), 3177 (ss_cold), 3409 (ff_hot) |
-| fullscale | 3 | 1523 (tt), 1597 (ss_cold), 1356 (ff_hot) |
-| ratio, extracted array | 30 | 216 to 300 |
-| offset, 110 C | 10 | 513 to 976 |
-| model, the pulse deck beside the others | 3 | 542 (tt), 572 (ss_cold), 634 (ff_hot) |
-| agreement, three decks in parallel | 1 | 2270 |
-| power, with the flow | 1 | 1791 |
-| comparator | 3 | 531 (tt), 547 (ss_cold), 425 (ff_hot) |
-| zero_spread, 110 C | 10 | 92 to 116 |
-| flow | 1 | 437 |
-| logic | 1 | 34 |
+| linearity | 3 | 1649 (tt), 1727 (ss_cold), 1863 (ff_hot) |
+| fullscale | 3 | 778 (tt), 801 (ss_cold), 679 (ff_hot) |
+| ratio, extracted array | 30 | 123 to 178 |
+| offset, 110 C | 10 | 302 to 641 |
+| model, the pulse deck beside the others | 3 | 333 (tt), 351 (ss_cold), 402 (ff_hot) |
+| agreement, three decks in parallel | 1 | 1557 |
+| power, with the flow | 1 | 1095 |
+| comparator | 3 | 282 (tt), 288 (ss_cold), 222 (ff_hot) |
+| zero_spread, 110 C | 10 | 52 to 67 |
+| flow | 1 | 274 |
+| logic | 1 | 21 |
 | loop, dump_loop | 12 | AC analyses |
 
 The residue sweep is recorded in section 4.
@@ -292,40 +293,40 @@ The agreement row is therefore printed beside that spread
 (agreement_options in signoff/pending).
 
 The model's figures at the three corners are listed below (model bench in
-the clean-clone CI run at cc8ac3d, the model on block figures from schematic
+the clean-clone CI run at e126db0, the model on block figures from schematic
 blocks with the extracted array and amplifier; the noise is an estimate from `.noise`,
 because ngspice has no periodic noise analysis).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| inl_lsb (limit 1, stretch 0.5) | 0.433 | 0.751 | 0.400 |
-| dnl_lsb | 0.282 | 0.419 | 0.292 |
-| gain error before trim (%) | 1.11 | 0.54 | 2.68 |
+| inl_lsb (limit 1, stretch 0.5) | 0.431 | 0.758 | 0.397 |
+| dnl_lsb | 0.281 | 0.422 | 0.290 |
+| gain error before trim (%) | 1.11 | 0.53 | 2.68 |
 | offset (LSB) | 0.21 | -0.64 | -0.09 |
 | noise (LSB rms, estimate) | 0.45 | 0.42 | 0.59 |
 | V_LSB (mV) | 0.4795 | 0.4375 | 0.5293 |
-| ratio, coarse count in a run (LSB) | 0.144 | 0.214 | -0.172 |
+| ratio, coarse count in a run (LSB) | 0.143 | 0.216 | -0.171 |
 | o at the latch (LSB) | -33.9 | -41.6 | -26.7 |
-| Z, S (LSB) | 26.06, 94.09 | 29.97, 109.34 | 23.98, 85.74 |
+| Z, S (LSB) | 26.06, 94.09 | 29.97, 109.33 | 23.98, 85.73 |
 
 The INL follows the ratio. Below S the code is all FINE pulses, so a ratio
 error of epsilon a coarse count opens a step of about (S/32 - 1) epsilon
 against the end-point line, plus a sawtooth of epsilon. At ss_cold, where S
-is largest, the ratio of 0.214 LSB gives 0.75 LSB, inside the row's 1 LSB
+is largest, the ratio of 0.216 LSB gives 0.76 LSB, inside the row's 1 LSB
 and outside the stretch row's 0.5 LSB.
 
 The agreement bench at tt (schematic blocks with the extracted array and
 amplifier, in the same CI run) gave the codes below, so model_agreement
 reads 1 LSB against its limit of 1. The charges agree within 0.1 LSB, and
 the code of 0.3 uA differs by one because the model's ZERO lands at a
-different residue. The bench took 2617 s wall, its three conversions in
-parallel, and the model bench 825 to 880 s a corner.
+different residue. The bench took 1557 s wall, its three conversions in
+parallel, and the model bench 333 to 402 s a corner.
 
 | Input (uA) | Transistor code | Transistor charge (LSB) | Model code | Model charge (LSB) |
 |---|---|---|---|---|
-| 0.3 | 54 | 54.359 | 55 | 54.435 |
-| 2.5 | 453 | 452.887 | 453 | 452.917 |
-| 4.7 | 852 | 851.470 | 852 | 851.374 |
+| 0.3 | 54 | 54.359 | 55 | 54.434 |
+| 2.5 | 453 | 452.885 | 453 | 452.916 |
+| 4.7 | 852 | 851.474 | 852 | 851.374 |
 
 `make sweep` converted the residue set of `tools/sweep.py` at tt on
 transistors (fullscale deck, `python3 tools/sweep.py -j 3` at commit
@@ -398,7 +399,7 @@ The model bench also prints the range margins over the rppd and cap_cmim
 corners and 0, 27 and 110 C, scaled from the corner's own characterisation,
 with e at plus and minus four sigma of that temperature's record. The supply
 enters only through the three corners' own characterisation. The margins
-are listed below (model bench, clean-clone CI run at cc8ac3d).
+are listed below (model bench, clean-clone CI run at e126db0).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -420,8 +421,8 @@ The planted fault vref_coarse_resistor_short draws the coarse threshold
 resistor 39.4 um long instead of 98.4 um. S falls to 53 LSB, COARSE lands
 above V_TF for part of every residue, and the model reads an INL of 19.8 LSB
 with 605 missing codes at tt (`signoff sim` of the model bench on a patched
-copy of an earlier landing). In the CI run at cc8ac3d spec:inl caught it
-with 19.9 to 22.0 LSB at the three corners.
+copy of an earlier landing). In the CI run at e126db0 spec:inl caught it
+with 20.0 to 22.0 LSB at the three corners.
 
 ## 5. Crossed corners
 
