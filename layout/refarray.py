@@ -23,10 +23,6 @@ REF_COLUMN = 4
 DUMMY_COLUMNS = (0, 1, 7, 8)
 LEFT_TAP = -1.8
 RIGHT_TAP = 9 * PITCH - 0.2
-# The edge taps stand 40.2 um apart. One more tap on the axis, in the free
-# middle column of the steering row, keeps every N+ active within 18.1 um of
-# a substrate tie (LU.b: at most 20 um).
-MID_TAP = REF_COLUMN * PITCH + 1.7
 
 TRACK_PITCH = 0.52
 CHANNEL_MARGIN = 0.35
@@ -151,7 +147,10 @@ def rows():
                         ("SUM", "down"), (f"steer{unit}", "down"), (f"gsum{unit}", "up")))
         row4.append(mos(f"XMDUMP{unit}", NMOS_SWITCH, column(index, 2.6),
                         (f"steer{unit}", "down"), ("DUMP", "down"), (f"gdump{unit}", "up")))
-    row4.append(Item("TAP4M", PTAP, MID_TAP, {"tap": ("VSS", "down")}))
+    # The edge taps stand 40.2 um apart. This tap on the axis, in the free
+    # middle column, keeps every N+ active within 18.1 um of a substrate tie
+    # (LU.b: at most 20 um).
+    row4.append(Item("TAP4M", PTAP, column(REF_COLUMN, 1.7), {"tap": ("VSS", "down")}))
     row4.append(Item("TAP4R", PTAP, RIGHT_TAP, {"tap": ("VSS", "down")}))
 
     # last drivers, pull-downs
